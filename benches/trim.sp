@@ -65,7 +65,7 @@ let follow = 8 * tclk
 let read = 46 * tclk
 let decision = 48 * tclk
 let tpower = 40u
-let tsearch = tpower + 64 * tclk
+let tsearch = tpower + 192 * tclk
 let tclose = tsearch + 6 * decision
 let tcodes = tclose + 8u
 let tcode = 5u
@@ -136,7 +136,7 @@ if abs(error_mid - before) > drift_limit
   quit 1
 end
 
-* 64-cycle hold-off with cal high
+* 192-cycle hold-off with cal high
 let vsup = v(vdd)[length(time) - 1]
 alter vcal dc = $&vsup
 resume

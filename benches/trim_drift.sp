@@ -64,7 +64,7 @@ let follow = 8 * tclk
 let read = 46 * tclk
 let decision = 48 * tclk
 let tpower = 40u
-let tsearch = tpower + 64 * tclk
+let tsearch = tpower + 192 * tclk
 let tclose = tsearch + 6 * decision
 let tstop = tclose + 8u
 let settle = 1u
@@ -128,7 +128,7 @@ while pass < 2
   end
   tran 50n $&tstop
 
-  * 64-cycle hold-off with cal high
+  * 192-cycle hold-off with cal high
   let vsup = v(vdd)[length(time) - 1]
   alter vcal dc = $&vsup
   resume

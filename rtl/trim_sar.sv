@@ -5,7 +5,9 @@
 // tried at 1, the amplifier follows vmid for 8 cycles and compares open-loop for 40,
 // and the bit is kept while cmp reports vout low. After the last bit the follower
 // loop is closed and ready rises 4 cycles later. Only a search after reset waits
-// out the 64-cycle hold-off, since for a repeated search the bias is already up.
+// out the 192-cycle hold-off, since for a repeated search the bias is already up.
+// The switch first closes on a rising edge of trk that comes after ready, so the
+// first sample has a whole track phase.
 module trim_sar (
     input  logic       clk,
     input  logic       en,
@@ -20,7 +22,9 @@ module trim_sar (
     output logic       sample
 );
 
-    localparam int HoldoffCycles = 64;
+    // The trim DAC's reference reaches its full current 60 to 90 us after power-up, so
+    // the hold-off lasts 96 us at the fastest clock (2 MHz) before the first decision.
+    localparam int HoldoffCycles = 192;
     localparam int FollowCycles  = 8;
     localparam int CompareCycles = 40;
     localparam int SettleCycles  = 4;
@@ -36,7 +40,7 @@ module trim_sar (
     } state_t;
 
     state_t     state;
-    logic [5:0] count;
+    logic [7:0] count;
     logic [2:0] bit_index;
     logic       pending;
 
@@ -56,11 +60,29 @@ module trim_sar (
 
     assign rst_n = reset_sync[1];
 
-    // Pin synchronisers
+    // Start capture
+    // A start pulse can be far shorter than a clk period, so its rising edge sets
+    // start_request directly. The request is cleared while its synchronised copy is
+    // high. An edge in those 2 cycles is merged with the one already seen, which is
+    // safe because the search that serves them both begins no earlier than the end
+    // of the clear.
+    logic       start_request;
+    logic       start_clear;
     logic [1:0] start_sync;
     logic       start_last;
-    logic [1:0] cmp_sync;
     logic       start_rise;
+
+    assign start_clear = ~rst_n | start_sync[1];
+
+    always_ff @(posedge start or posedge start_clear) begin
+        if (start_clear)
+            start_request <= 1'b0;
+        else
+            start_request <= 1'b1;
+    end
+
+    // Pin synchronisers
+    logic [1:0] cmp_sync;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -68,7 +90,7 @@ module trim_sar (
             start_last <= 1'b0;
             cmp_sync   <= 2'b00;
         end else begin
-            start_sync <= {start_sync[0], start};
+            start_sync <= {start_sync[0], start_request};
             start_last <= start_sync[1];
             cmp_sync   <= {cmp_sync[0], cmp};
         end
@@ -152,19 +174,19 @@ module trim_sar (
     // Sampling switch
     logic armed;
 
-    // ready comes from the clk domain and is sampled here with no synchroniser. A trk
-    // edge that lands on the rise of ready can give one short first pulse on sample,
-    // which is harmless because the loop closed 4 cycles earlier.
-    always_ff @(posedge trk or negedge rst_n) begin
-        if (!rst_n)
+    // ready low clears armed, so after every search, and not only after reset, a trk
+    // phase already high as ready rises is skipped and the switch waits for the next
+    // rising trk. ready is not synchronised here, so a trk edge within the flop's
+    // recovery time of the rise of ready can arm the switch at once, a little late,
+    // or only in the next period.
+    always_ff @(posedge trk or negedge ready) begin
+        if (!ready)
             armed <= 1'b0;
         else
-            armed <= ready;
+            armed <= 1'b1;
     end
 
-    // ready gates sample as well, so the switch opens at once when a new search
-    // begins instead of at the next trk edge.
-    assign sample = trk & armed & ready;
+    assign sample = trk & armed;
 
 endmodule
 

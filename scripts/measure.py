@@ -153,3 +153,100 @@ def trim_step(codes, offsets_mv):
     low = offsets_mv[np.argmin(codes)]
     high = offsets_mv[np.argmax(codes)]
     return float(step), float(low), float(high)
+
+
+def sndr_db(samples, tone_bin):
+    """SNDR of a coherently sampled tone: the tone's bin against every other bin but DC."""
+    record = _vector(samples, "samples", minimum=16)
+    if isinstance(tone_bin, bool) or int(tone_bin) != tone_bin:
+        raise ValueError(f"tone_bin must be a whole number, got {tone_bin!r}")
+    tone_bin = int(tone_bin)
+    if not 0 < tone_bin < record.size // 2:
+        raise ValueError(f"tone_bin {tone_bin} is outside 1 to {record.size // 2 - 1}")
+    if np.gcd(tone_bin, record.size) != 1:
+        raise ValueError(f"tone_bin {tone_bin} shares a factor with {record.size} samples")
+
+    # one-sided power: every bin but DC and Nyquist stands for two
+    power = np.abs(np.fft.rfft(record - record.mean())) ** 2
+    power[1:] *= 2.0
+    if record.size % 2 == 0:
+        power[-1] /= 2.0
+    if np.argmax(power[1:]) + 1 != tone_bin:
+        raise ValueError(f"the largest bin is {np.argmax(power[1:]) + 1}, not the tone's {tone_bin}")
+    signal = power[tone_bin]
+    rest = power[1:].sum() - signal
+    if rest <= 0.0:
+        raise ValueError("no noise or distortion at all: the record is not a sampled signal")
+    return 10.0 * np.log10(signal / rest)
+
+
+def step_response(t, f0, q):
+    """Unit step response of 1 / (1 + s / (w0 Q) + s^2 / w0^2), zero before t = 0."""
+    t = np.asarray(t, dtype=float)
+    w0 = 2.0 * np.pi * f0
+    sigma = w0 / (2.0 * q)
+    rest = np.zeros_like(t)
+    after = t > 0.0
+    tau = t[after]
+    if q > 0.5:
+        wd = w0 * np.sqrt(1.0 - 1.0 / (4.0 * q * q))
+        rest[after] = np.exp(-sigma * tau) * (np.cos(wd * tau) + sigma / wd * np.sin(wd * tau))
+    elif q < 0.5:
+        root = w0 * np.sqrt(1.0 / (4.0 * q * q) - 1.0)
+        fast, slow = sigma + root, sigma - root
+        rest[after] = (fast * np.exp(-slow * tau) - slow * np.exp(-fast * tau)) / (fast - slow)
+    else:
+        rest[after] = (1.0 + w0 * tau) * np.exp(-w0 * tau)
+    return np.where(after, 1.0 - rest, 0.0)
+
+
+def fit_two_pole(t, v, t_step, window):
+    """Natural frequency (Hz) and Q of the two-pole response that best fits a small step.
+
+    The record must hold the level before t_step and reach its final value within window."""
+    t = _vector(t, "t")
+    v = _vector(v, "v")
+    _same_length(t=t, v=v)
+    if not t[0] < t_step < t_step + window <= t[-1]:
+        raise ValueError("the record does not span the step and its window")
+    before = v[(t >= t_step - 0.2 * window) & (t < t_step)]
+    if before.size < 2:
+        raise ValueError("no points before the step")
+    start = before.mean()
+    final = np.interp(t_step + window, t, v)
+    if abs(final - start) < 1e-6:
+        raise ValueError("the record holds no step")
+
+    grid = np.linspace(t_step, t_step + window, 2001)
+    shape = (np.interp(grid, t, v) - start) / (final - start)
+    tau = grid - t_step
+
+    def misfit(f0, q):
+        return float(np.sum((step_response(tau, f0, q) - shape) ** 2))
+
+    best = min(((misfit(f0, q), f0, q)
+                for f0 in np.geomspace(1e6, 2e8, 121)
+                for q in np.geomspace(0.2, 5.0, 81)))
+    _, f0, q = best
+    for _ in range(3):
+        best = min(((misfit(f0 * a, q * b), f0 * a, q * b)
+                    for a in np.geomspace(0.95, 1.05, 21)
+                    for b in np.geomspace(0.95, 1.05, 21)))
+        _, f0, q = best
+    if not (1.1e6 < f0 < 1.8e8 and 0.22 < q < 4.5):
+        raise ValueError(f"the fit ran to the edge of its grid (f0 {f0:.3g} Hz, Q {q:.3g})")
+    return f0, q
+
+
+def max_slope(t, v, start, stop, width):
+    """Largest rise and largest fall rate (V/s) over any interval of the given width."""
+    t = _vector(t, "t")
+    v = _vector(v, "v")
+    _same_length(t=t, v=v)
+    if not t[0] <= start < stop <= t[-1] or width <= 0.0 or width >= stop - start:
+        raise ValueError("the window does not fit the record")
+    grid = np.arange(start, stop, width / 10.0)
+    level = np.interp(grid, t, v)
+    lag = 10
+    rate = (level[lag:] - level[:-lag]) / (grid[lag:] - grid[:-lag])
+    return float(rate.max()), float(-rate.min())

@@ -186,3 +186,101 @@ def test_trim_step():
 def test_trim_step_rejects(codes, offsets):
     with pytest.raises(ValueError):
         measure.trim_step(codes, offsets)
+
+
+# sndr_db
+
+def tone(count=1024, tone_bin=501, amplitude=0.7, noise=0.0, seed=3):
+    index = np.arange(count)
+    record = 0.9 + amplitude * np.sin(2 * np.pi * tone_bin * index / count + 0.3)
+    return record + np.random.default_rng(seed).normal(0.0, noise, count)
+
+
+def test_sndr_known_noise():
+    # 0.7 V peak against 0.7 mV rms is 20 log10(0.495 / 0.0007) = 56.99 dB
+    assert measure.sndr_db(tone(noise=0.7e-3), 501) == pytest.approx(56.99, abs=0.3)
+    assert measure.sndr_db(tone(noise=1.4e-3), 501) == pytest.approx(56.99 - 6.02, abs=0.3)
+
+
+def test_sndr_known_distortion():
+    index = np.arange(1024)
+    record = tone() + 0.007 * np.sin(2 * np.pi * 3 * 501 * index / 1024)
+    assert measure.sndr_db(record, 501) == pytest.approx(40.0, abs=0.01)
+
+
+def test_sndr_counts_nyquist_once():
+    # a tone at fs/2 has its whole amplitude as rms
+    nyquist = 0.7e-3 * np.cos(np.pi * np.arange(1024))
+    expected = 10 * np.log10(0.7 ** 2 / 2 / 0.7e-3 ** 2)
+    assert measure.sndr_db(tone() + nyquist, 501) == pytest.approx(expected, abs=0.01)
+    assert measure.sndr_db(tone() + 1.5 + nyquist, 501) == pytest.approx(expected, abs=0.01)
+
+
+@pytest.mark.parametrize("samples, tone_bin", [
+    (tone()[:8], 3),
+    (np.append(tone()[:-1], np.nan), 501),
+    (tone(), 512),
+    (tone(), 0),
+    (tone(), 256),
+    (tone(), 501.5),
+    (tone(), 499),
+    (["a"] * 1024, 501),
+])
+def test_sndr_rejects(samples, tone_bin):
+    with pytest.raises(ValueError):
+        measure.sndr_db(samples, tone_bin)
+
+
+# step_response, fit_two_pole
+
+def test_step_response_ends_and_overshoot():
+    t = np.linspace(-1e-8, 1e-6, 20001)
+    for q in (0.3, 0.5, 0.7, 2.0):
+        response = measure.step_response(t, 10e6, q)
+        assert response[0] == 0.0
+        assert response[-1] == pytest.approx(1.0, abs=1e-6)
+    # overshoot of a Q of 2: exp(-pi / sqrt(4 Q^2 - 1)) = 44.4 %
+    assert measure.step_response(t, 10e6, 2.0).max() == pytest.approx(1.444, abs=0.002)
+    assert measure.step_response(t, 10e6, 0.5).max() <= 1.0
+
+
+@pytest.mark.parametrize("f0, q", [(15e6, 0.7), (6e6, 1.3), (40e6, 0.45)])
+def test_fit_two_pole_known(f0, q):
+    t = np.linspace(0.0, 1e-6, 8001)
+    v = 0.9 - 0.02 * measure.step_response(t - 2e-7, f0, q)
+    fitted_f0, fitted_q = measure.fit_two_pole(t, v, 2e-7, 6e-7)
+    assert fitted_f0 == pytest.approx(f0, rel=0.01)
+    assert fitted_q == pytest.approx(q, rel=0.01)
+
+
+def test_fit_two_pole_rejects():
+    t = np.linspace(0.0, 1e-6, 8001)
+    v = 0.9 + 0.02 * measure.step_response(t - 2e-7, 15e6, 0.7)
+    with pytest.raises(ValueError):
+        measure.fit_two_pole(t, np.full(t.size, 0.9), 2e-7, 6e-7)
+    with pytest.raises(ValueError):
+        measure.fit_two_pole(t, v, 2e-7, 9e-7)
+    with pytest.raises(ValueError):
+        measure.fit_two_pole(t[:-1], v, 2e-7, 6e-7)
+    with pytest.raises(ValueError):
+        measure.fit_two_pole(t, 0.9 + 0.02 * (t > 2e-7), 2e-7, 6e-7)
+
+
+# max_slope
+
+def test_max_slope_both_orders():
+    t = np.linspace(0.0, 3e-6, 30001)
+    up_first = np.interp(t, [0, 1e-6, 1.1e-6, 2e-6, 2.4e-6, 3e-6], [0.2, 0.2, 1.6, 1.6, 0.2, 0.2])
+    down_first = np.interp(t, [0, 1e-6, 1.4e-6, 2e-6, 2.1e-6, 3e-6], [1.6, 1.6, 0.2, 0.2, 1.6, 1.6])
+    assert measure.max_slope(t, up_first, 0.5e-6, 2.9e-6, 5e-9) == pytest.approx((14e6, 3.5e6), rel=1e-3)
+    assert measure.max_slope(t, down_first, 0.5e-6, 2.9e-6, 5e-9) == pytest.approx((14e6, 3.5e6), rel=1e-3)
+
+
+def test_max_slope_rejects():
+    t = np.linspace(0.0, 1e-6, 101)
+    with pytest.raises(ValueError):
+        measure.max_slope(t, t, 0.0, 2e-6, 1e-8)
+    with pytest.raises(ValueError):
+        measure.max_slope(t, t, 0.0, 1e-6, 2e-6)
+    with pytest.raises(ValueError):
+        measure.max_slope(t, t[:-1], 0.0, 1e-6, 1e-8)

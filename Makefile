@@ -6,9 +6,9 @@ SIM := signoff sim $(CONFIG)
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-BENCHES := settle trim trim_drift offset_cm offset_terms loop adapter returns recovery pedestal droop supply startup system switch long_track noise
+BENCHES := settle trim trim_drift offset_cm offset_terms loop adapter returns recovery pedestal droop supply startup system switch long_track noise model
 
-.PHONY: all setup rtl layout layout_png crossings typical test unit signoff $(BENCHES) clean
+.PHONY: all setup plot_setup rtl layout layout_png datasheet_png crossings typical logic flow $(RECORDS) test unit signoff $(BENCHES) clean
 
 all: rtl layout
 
@@ -51,6 +51,36 @@ crossings: setup rtl layout
 	    --out build/crossings/$$bench > build/crossings/$$bench.log 2>&1 || status=1; \
 	  grep -v '^Not a sign-off' build/crossings/$$bench.log; \
 	done; exit $$status
+
+# the logic's testbench around the model and its reset test, in Icarus
+logic:
+	mkdir -p build/logic
+	SIGNOFF_DIR=build/logic bash benches/logic.sh
+
+# the trim logic through the stock OpenROAD flow on sky130hd
+flow:
+	bash scripts/flow.sh build/flow
+
+# long records on the model, outside CI, from a parameter file that the model bench wrote
+PARAMS ?= tests/cases/buttrack_typical.params
+RECORDS := model_spectrum model_transfer model_trim_sweep
+
+$(RECORDS): setup
+	python3 scripts/model_records.py $(@:model_%=%) $(PARAMS) build/records
+
+# Python package that the datasheet's plots import
+plot_setup: setup
+	python3 -c "import matplotlib" 2>/dev/null \
+	  || python3 -m pip install --quiet --disable-pip-version-check matplotlib \
+	  || python3 -m pip install --quiet --disable-pip-version-check --break-system-packages matplotlib
+
+# the datasheet's PNGs from a sign-off run's own files; LABEL names that run in every caption
+SIGNOFF_RUN ?= build/signoff/buttrack
+PLOTS ?= settle,offset_cm,pedestal,spectrum
+
+datasheet_png: plot_setup
+	@test -n "$(LABEL)" || { echo "datasheet_png: LABEL must name the run, e.g. LABEL='sign-off run of 25 December 2026, commit 98faac5'" >&2; exit 1; }
+	python3 scripts/datasheet_plots.py $(SIGNOFF_RUN) "$(LABEL)" --only $(PLOTS)
 
 # the whole circuit with the logic at the typical corner
 typical: setup rtl layout

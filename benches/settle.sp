@@ -24,6 +24,7 @@ xhold vhold 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 set num_threads=1
 save v(vhold) v(vin) v(xdut.gp) v(xdut.gn) v(xdut.cs) v(xdut.rs) v(xdut.xcore.nsa) v(xdut.xcore.nsb) v(xdut.nm) v(xdut.xcore.npp) v(xdut.xcore.npn) v(xdut.vcp) v(xdut.sum_p) v(xdut.sum_n) v(xdut.xgain.o1) v(vdd)
 tran 0.5n 17u 0 2n
+wrdata settle_wave.txt v(vhold) v(vin)
 
 * settled error
 meas tran v_250 find v(vhold) at=15.2505u

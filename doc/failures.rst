@@ -176,3 +176,15 @@ The crossings run (make crossings) read 52.7 deg in track at mid-range at ff, 12
 Settling no longer sensitive to Rd
 ----------------------------------
 The planted fault first chosen for the settling row put Rd back at 150 um, its length before the drawn core, which had read 1.39 mV at slow_cold. With the trim switches on the gates and Cc at 19 um the same fault reads 0.36 mV at slow_cold (settle bench, typical and fast_hot below it), against 0.48 mV with Rd at 100 um, so it no longer fails the row. Rd stays at 100 um, which keeps the core's gate response within 25 % (core_divider row), and the fault was replaced by both Cb drawn at the plan's 1 pF, which reads 20.6 mV at slow_cold.
+
+Trim reference slower than the hold-off
+---------------------------------------
+The model bench's first block run read the offset at codes 0 and 63 at 48 and 50 us after a supply ramp and found a span of 8.6 mV, against 32.6 mV on the trim bench. The trim DAC's reference loop (1.8 pF on vg, cells of 0.23 uA) takes 60 to 90 us from a supply ramp to reach its full current. With code 0 held from power-up the offset reads 0.76 mV at 40 us, -3.06 mV at 50 us, -15.47 mV at 80 us and -15.55 mV from 100 us at typical, and at slow_cold it settles only near 100 us. The trim bench starts from a DC operating point, so it never saw this. The 64-cycle hold-off ended 33 us after the ramp at 2 MHz, so the first decision was taken with the DAC at a fraction of its current. At code 32 the DAC's share of the offset is 0.57 mV, so that decision could be off by about 0.3 mV, and it is the decision at the major carry, where the largest adjacent step over the samples is 0.76 mV. The hold-off is now 192 cycles (96 us at 2 MHz), and the trim, trim_drift and system benches follow the new timing. The search now starts about 98 us after the ramp, and ready rises about 64 us later than before.
+
+Offset staircase during the trim reference's rise
+-------------------------------------------------
+The offset_cm bench stepped its 17 levels from 14 to 48 us after the supply ramp, while the trim reference was still coming up, so the offset at code 32 drifted during the staircase, mostly at the top of the range. The staircase now starts at 110 us. Without mismatch the residual after the line reads 0.031, 0.032 and 0.148 mV at typical, slow_cold and fast_hot (offset_cm bench run alone), against 0.026 and 0.199 mV at slow_cold and fast_hot before.
+
+Comparator threshold swept on the whole circuit
+-----------------------------------------------
+The model bench first found the nand's threshold with a DC sweep of a second cal_mux placed beside the whole buffer, so each of the 1601 points solved the whole circuit and the deck ran for more than 9 minutes. The sweep is now a deck of its own with cal_mux alone and a kit buffer as its load, which takes 0.4 s and reads 0.757 V at typical.

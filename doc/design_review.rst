@@ -21,7 +21,7 @@ First review
      - breaks offset_cm, settling and function
      - The adapter is a common-mode loop that senses the gates and holds them near vc.
      - offset_cm at every corner, settle at slow_cold, tail VSD from the adapter bench
-     - tail keeps 0.40 V at slow_cold at the top of the range; offset_cm 0.10 to 0.87 mV (20 samples); settle 0.45 mV at slow_cold
+     - tail keeps 0.40 V at slow_cold at the top of the range; offset_cm 0.09 to 0.85 mV (20 samples); settle 0.45 mV at slow_cold
    * - R2
      - The level-shift sinks were missing from the mismatch budget.
      - breaks offset_cm and offset_trimmed
@@ -51,13 +51,13 @@ First review
      - hook of up to 1.3 mV in offset_cm
      - Returns injected on the core side of every switch, unit devices under their own cascodes, with a replica unit held at inp's voltage by a regulator.
      - offset_cm and offset_cm_corners, recovery bench
-     - offset_cm 0.10 to 0.87 mV over 20 samples; without mismatch 0.026 mV at slow_cold and 0.199 mV at fast_hot (offset_cm_corners); recovery 0.027 and 0.112 mV
+     - offset_cm 0.09 to 0.85 mV over 20 samples; without mismatch 0.032 mV at slow_cold and 0.148 mV at fast_hot (offset_cm_corners); recovery 0.027 and 0.112 mV
    * - R7
      - Power-up and the end of the search leave random or unsettled state.
      - wrong first sample, ready with no search
-     - Reset while en or bias_ok is low, 64-cycle hold-off, ready 4 cycles after the loop closes, switch closed first on the next rising trk.
-     - system bench (supply ramp with en high, first sample after ready)
-     - ready 180.3 us after the ramp, code 30, first sample 0.042 mV off
+     - Reset while en or bias_ok is low, a hold-off (now 192 cycles, finding M1), ready 4 cycles after the loop closes, switch closed first on the next rising trk.
+     - system bench (supply ramp with en high, first sample after ready), logic bench
+     - ready 244.25 us after the ramp, code 30, first sample 0.042 mV off
    * - R8
      - The R_LS and Cb doublet holds 1 to 2 mV at 250 ns at slow_cold.
      - breaks settling, function and model_match
@@ -87,7 +87,7 @@ First review
      - hooks of 0.3 to 0.8 mV at the ends of offset_cm
      - Fold sources of four times the area and repeated return units; the replica and its regulator see the same mismatch budget as the row.
      - offset_cm with 20 samples at both ends
-     - 0.10 to 0.87 mV over the row's 20 samples (offset_cm, met)
+     - 0.09 to 0.85 mV over the row's 20 samples (offset_cm, met)
 
 Second review
 -------------
@@ -118,8 +118,8 @@ Second review
      - A start pulse that ends before bias_ok rises is lost.
      - ready never rises
      - Reset sets the pending-search flag, so the search runs without any start edge.
-     - system bench with start tied high; the pulse case belongs to the logic bench, which is pending with that case in its description
-     - ready at 180.3 us with no start edge after reset
+     - system bench with start tied high, logic bench case start_before_bias_ok
+     - ready at 244.25 us with no start edge after reset; the logic bench's case passes
    * - S4
      - The return regulators have no stability bench and no settling budget.
      - possible ringing at the ends of the range
@@ -171,13 +171,13 @@ The first whole circuit was reviewed as a netlist and as waveforms at the three 
      - breaks offset_cm at fast_hot
      - Cascoded, degenerated fold load and an output stage wide enough to stay near saturation 0.1 V from a rail. A row of our own, offset_cm_corners, judges offset_cm at slow_cold and fast_hot without mismatch.
      - loop bench (DC gain at both ends), offset_cm bench
-     - DC gain at 0.1 V and VDD-0.1 V: 59.2 and 57.0 dB at fast_hot, 78.5 and 74.7 dB at slow_cold (82.9 and 81.4 dB at mid-range); offset_cm_corners 0.199 mV at fast_hot and 0.026 mV at slow_cold
+     - DC gain at 0.1 V and VDD-0.1 V: 59.2 and 57.0 dB at fast_hot, 78.5 and 74.7 dB at slow_cold (82.9 and 81.4 dB at mid-range); offset_cm_corners 0.148 mV at fast_hot and 0.032 mV at slow_cold
    * - F6
      - Cascoded mirror returns leave saturation at the ends of the range, and regulated returns could wind up at a rail.
      - breaks offset_cm; slow recovery from a rail
      - Regulated returns from unit devices, with a clamped replica and stopped regulator outputs. The returns bench measures each regulator's loop (row return_margin), and the recovery bench steps from a rail through 1 kOhm (row recovery).
      - offset_cm with 20 samples, returns and recovery benches at every corner
-     - return_margin 55.35 deg worst (slow_cold, bottom of the range); recovery 0.72 mV worst (slow_cold, VDD to 0.1 V) and 0.43 mV from 0 V to VDD-0.1 V; offset_cm 0.10 to 0.87 mV over 20 samples
+     - return_margin 55.35 deg worst (slow_cold, bottom of the range); recovery 0.72 mV worst (slow_cold, VDD to 0.1 V) and 0.43 mV from 0 V to VDD-0.1 V; offset_cm 0.09 to 0.85 mV over 20 samples
    * - F7
      - A booster device sees 2.07 V, the pedestal varies by 1.67 mV at fast_hot, and the boost decays in a long track at the top of the range.
      - device rating, breaks pedestal and the held value
@@ -195,13 +195,13 @@ The first whole circuit was reviewed as a netlist and as waveforms at the three 
      - erodes the SNDR margin
      - Kept in view while the offset was cut. The noise bench runs .noise at vout in track at mid-range and prints each block's share and the kT/C of the hold capacitor.
      - noise bench (``make noise CORNER=...``), outside CI
-     - 0.58 mV rms at typical, 0.49 mV at slow_cold, 0.72 mV at fast_hot (gain stage 48 to 55 % of the power, input core 34 to 44 %), kT/C 0.04 to 0.05 mV; the SNDR row waits for the model
+     - 0.58 mV rms at typical, 0.49 mV at slow_cold, 0.72 mV at fast_hot (gain stage 48 to 55 % of the power, input core 34 to 44 %), kT/C 0.04 to 0.05 mV; SNDR 57.20 dB at worst (fast_hot) on the model bench
    * - L1
      - A 100 ns start between clock edges is missed, and a track already high as ready rises converts a vhold that was never tracked.
      - breaks function for some controllers
-     - Not in this work. The logic's fixes come with its own bench.
-     - logic bench (not built)
-     - open, listed in signoff/pending under logic_bench
+     - The rising edge of start sets a request flop of its own, which the clk domain clears once its synchronised copy is high, so a start pulse of any width is acted on. ready low clears the switch's arming flop, so after every search, and not only after reset, the switch first closes on a rising trk that comes after ready (Start capture and the first sample, below).
+     - logic bench (rows logic_bench and logic_reset), system bench
+     - logic bench 0 failures over 287 checks, 0 unknown outputs; system 0.182 mV, ready at 244.25 us, code 30, first sample 0.042 mV off
 
 Review of the changed architecture
 ----------------------------------
@@ -221,7 +221,7 @@ The architecture as built (buttrack architecture as built) was given, with the s
      - Each return's replica is limited at 0.8 VDD or 0.2 VDD, where the return runs out of headroom, so a loss of a few percent of the 44 uA return near a rail leaves an error that the line does not remove.
      - breaks offset_cm
      - offset_cm with 20 samples, offset_cm_corners
-     - Not seen as an error: offset_cm reads 0.10 to 0.87 mV over 20 samples at typical (limit 2 mV), and offset_cm_corners 0.199 mV at fast_hot and 0.026 mV at slow_cold, so the loss at the replicas' limits stays inside the line's residual.
+     - Not seen as an error: offset_cm reads 0.09 to 0.85 mV over 20 samples at typical (limit 2 mV), and offset_cm_corners 0.148 mV at fast_hot and 0.032 mV at slow_cold, so the loss at the replicas' limits stays inside the line's residual.
    * - V2
      - At VDD-0.1 V and 1.9 V the level-shift sinks carry about 44 uA with their drains near vc.
      - erodes a margin
@@ -236,7 +236,7 @@ The architecture as built (buttrack architecture as built) was given, with the s
      - The trim reference starts late or not at all at power-up, so the search runs on a reference still settling.
      - breaks offset_trimmed if it happens
      - system bench at every corner (power-up with the logic, then steps), trim bench
-     - The system bench starts from the supply ramp with the logic in co-simulation: ready at 180.3 / 180.8 / 180.3 us at typical / slow_cold / fast_hot, codes 30 / 29 / 30, and function reads 0.182 / 0.677 / 0.311 mV. The reference is within 5 % of its current 0.49 us after the supply at worst (startup, slow_cold, 1 us ramp).
+     - The system bench did not show it, but the model bench's block run from a supply ramp did: the DAC's reference takes 60 to 90 us to reach its full current, while the search began 33 us after the ramp. The hold-off is now 192 cycles (finding M1 below). The bias reference itself is within 5 % of its current 0.49 us after the supply at worst (startup, slow_cold, 1 us ramp).
    * - V5
      - The search trims on the mid-supply divider but the signal comes through the 1 kOhm source, so the returns' input current and the search's residual add up near 1 mV.
      - erodes offset_trimmed
@@ -251,12 +251,112 @@ The architecture as built (buttrack architecture as built) was given, with the s
      - Adapter current noise through R_LS, doubled by the divider, at 125 C.
      - erodes SNDR
      - noise bench
-     - 0.72 mV rms at fast_hot, of which the input core is 44 % and the gain stage 48 %; the SNDR row waits for the model
+     - 0.72 mV rms at fast_hot, of which the input core is 44 % and the gain stage 48 %; with the model's own .noise run (0.700 mV held at fast_hot) the SNDR reads 57.20 dB against 52 dB (model bench)
    * - V8
      - Droop with the input moving during hold, the thick-oxide booster at 1.7 V and cold, and 1.93 V on a 1.8 V device.
      - erodes margins
      - droop bench (held value at one end while the input sits at the other, 125 C), switch bench at the corners and crossings
      - droop 0.07 mV worst (fast_hot, top of the range held while the input sits at the bottom, 125 C); the switch's 1.8 V devices 1.93 V at fast_hot and 1.94 V at fast_passives_high; at slow_cold, 1.7 V and -40 C the long track holds 0.578 mV with 1.46 V of boost.
+
+Start capture and the first sample
+----------------------------------
+
+The trim logic used to sample the start pin on clk, so it saw a start only when a rising clk edge fell inside the pulse. At 2 MHz a 100 ns pulse was missed four times out of five. Now the rising edge of start sets a request flop that has start as its clock. The request passes two flip-flops into the clk domain and is cleared while the second of them is high, so the search logic sees it two to three clk cycles after the edge. A second start edge during those two cycles of clearing is merged with the first. This costs nothing, because the search that serves both begins no earlier than the end of the clear. en low or bias_ok low clears the request together with the rest of the logic. A search after reset needs no start edge, since reset sets the pending-search flag.
+
+The sampling switch is armed by a flop that a rising trk sets and that ready low clears. We chose to wait for a whole track phase rather than close the switch in the middle of one. ready is not synchronised to trk, so it can rise anywhere in a trk high phase, and closing at once would give a first track of any length from zero to the full phase, with no sign of it at the pins. Waiting gives every sample the controller's own track time of at least 250 ns, and the rule is the same after reset and after a repeated search. Before this fix the arming flop was cleared only by reset, so a trk held high through a repeated search closed the switch as ready rose.
+
+For the datasheet the rule reads as follows. The switch first closes on the first rising edge of trk after ready rises, so every sample has a whole trk high phase. A trk high phase that began before ready takes no sample, so a controller that waits in track must lower trk and raise it again once ready is high, and discard the conversion of the phase in which ready rose.
+
+The search must land within half a step of the null, or on the end code 0 or 63 when the null lies more than half a step beyond it. The logic bench allows 0.2 mV more for the comparator's dead zone and prints each offset case's trimmed offset in steps. At the typical parameter set the worst case is -0.46 steps (offset 15.8 mV, code 1).
+
+The logic bench (``benches/logic.sh`` with ``tests/logic/trim_sar_tb.sv``) runs trim_sar inside the real-number model in Icarus, at the typical parameter set, and prints one line for each failed check. In every case it also checks that sample is low whenever ready is low, that ready is low as each search begins and in each decision, that every sample starts on a rising trk that came after ready and ends with trk, that the first trk pulse after ready takes a sample, and that each compare phase lasts 40 cycles.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - case
+     - stimulus
+     - expected result
+   * - power_up_2mhz
+     - en rises with a 2 MHz clock
+     - exactly one search, ready on the 486th rising clk edge after bias_ok, code within half a step of the null
+   * - offset_*
+     - untrimmed offset of -30, -17.2, -15.9, -11.3, -6.2, -2.45, -0.4, 0.13, 2.7, 7.9, 12.4, 15.8, 16.9 and 25 mV, each searched once
+     - within half a step of the null, or the end code 63 or 0 beyond the range
+   * - start_before_bias_ok
+     - a 100 ns start 3 us after en, with bias_ok rising at 20 us
+     - exactly one search and ready
+   * - start_in_holdoff
+     - a 100 ns start 20 cycles into the hold-off
+     - exactly one search and ready
+   * - start_tied_high
+     - start high before en and held through the search
+     - exactly one search, ready stays high
+   * - short_start_in_done
+     - a 100 ns start between clk edges with ready high
+     - ready falls, exactly one more search
+   * - short_start_in_decision
+     - a 100 ns start between clk edges in the compare phase of bit 3
+     - exactly one repeat after the running search
+   * - start_during_search
+     - a 2 us start in a follow phase
+     - exactly one repeat
+   * - bias_ok_dip
+     - bias_ok forced low for 3 us after a search
+     - outputs at their reset values in the dip, then one search and ready
+   * - en_low_in_search
+     - en low for 5 us in the decision of bit 3
+     - outputs at their reset values, then one search, ready and a code within half a step of the null
+   * - trk_running
+     - trk at 1 MS/s through power-up
+     - no sample before ready, first sample in the first trk period after ready, held value within 10 mV of vin
+   * - trk_high_at_ready
+     - trk held high from before en until 5 us after ready
+     - no sample in that phase, a sample on the next trk pulse
+   * - trk_high_at_repeat
+     - trk held high through a repeated search
+     - no sample in that phase after ready rises, a sample on the next trk pulse
+   * - clk_0p25mhz
+     - en rises with a 0.25 MHz clock, trk running
+     - exactly one search, ready on the 486th rising clk edge after bias_ok, code within half a step of the null
+   * - clk_0p25mhz_short_start
+     - a 100 ns start between clk edges at 0.25 MHz
+     - exactly one more search
+
+The reset test (``tests/logic/trim_sar_reset.sv``) holds en low from time zero with bias_ok, start, cmp and trk at 0, at 1 and unknown (once with the clock stopped), then releases it with known inputs. A fifth instance drops en in the middle of a repeated search with every other input unknown. It checks the ten output bits in reset, after reset, and once trk and start run, and counts every bit that is unknown. A check that is never reached leaves the figure out, so the bench fails.
+
+The planted fault start_pin_sync feeds the start synchroniser from the pin instead of the captured request. The logic bench reads 9 failures with it, from the cases whose search is started by a 100 ns pulse.
+
+The real-number model
+---------------------
+
+The model (Real-number model, in the project's documents) was read against the transistors at each corner, on the model bench's own runs. The rows below are what that reading found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 12 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - run and figure
+   * - M1
+     - The trim DAC's reference takes 60 to 90 us from a supply ramp to reach its full current (1.8 pF on its loop, cells of 0.23 uA), while the 64-cycle hold-off ended 33 us after the ramp at 2 MHz. The first decision, at the major carry, was taken with the DAC at a fraction of its current, so it could be off by about 0.3 mV. The trim bench starts from a DC operating point and never showed it, and the review's case V4 had found no sign of it on the system bench.
+     - erodes offset_trimmed in the real sequence
+     - The hold-off is 192 cycles (96 us at 2 MHz), and the trim, trim_drift and system benches follow it. The offset_cm staircase also waited too little and now starts at 110 us (Design failures, Trim reference slower than the hold-off, and Offset staircase during the trim reference's rise).
+     - model bench's block run from a supply ramp, reading from 110 us; system bench ready at 244.25 us, code 30, 0.182 mV at typical
+   * - M2
+     - The model carries two poles and slewing. At slow_cold the transistors hold a large-signal tail of 0.29 mV (rising) and 0.45 mV (falling) 250 ns after the 1.4 V step, which decays to 0.01 mV by 400 ns, while a 20 mV step holds only 0.02 mV equivalent at 250 ns.
+     - thin margin on model_match
+     - None. The tail is the adapter's recovery from the step, not a linear pole, so a small-signal fit can't carry it, and fitting it to the same 1.4 V step would make the row compare the model with itself. The match row holds it.
+     - model bench: settle_difference 0.4509 mV at slow_cold (falling) against 0.5 mV, 0.045 mV at typical
+   * - M3
+     - The noise in the SNDR row is an estimate, since ngspice has no periodic noise analysis and devices are silent in a transient.
+     - the row rests on an estimate
+     - The model bench runs .noise at vout in track at mid-range at each corner and adds the kT/C of 2 pF. The model draws that rms once at each opening of the switch, from a seeded generator. The SNDR without noise is printed too, so distortion can be told from noise.
+     - model bench: SNDR 58.60 / 59.85 / 57.20 dB with noise and 79.33 / 75.59 / 76.43 dB without at typical / slow_cold / fast_hot; held noise 0.595 / 0.508 / 0.700 mV rms
 
 Operating points at the worst corner
 ------------------------------------
@@ -278,7 +378,7 @@ Each block changed since the review of the first circuit was read once more as a
    * - input_bias
      - recovery, slow_cold, VDD to 0.1 V
      - While the input sits at VDD, 17.5 uA flows from the 1 kOhm source (inp at 1.6825 V), because the PMOS returns have no room there; that is outside the input range. After the step gpr settles within 0.14 us and gnr dips for about 30 ns, while regp slews for about 0.4 us inside the loop without holding up vout, which is within 0.3 mV of 0.1 V by 15.2 us. At 0.1 V the NMOS return has 0.094 V across it and its cascode 0.007 V, and the replica carries 3.061 uA against the return's 3.064 uA.
-     - The cascode in triode at the bottom of the range is intended: the replica copies it, and the two currents agree within 0.1 %. The NMOS regulator's mirror output device (xnmo) has 0.105 V against a VDSAT of 0.133 V. The returns bench reads the NMOS replica 0.74 mV off its target at the bottom at slow_cold (0.92 mV at mid-range), and offset_cm_corners reads 0.026 mV there.
+     - The cascode in triode at the bottom of the range is intended: the replica copies it, and the two currents agree within 0.1 %. The NMOS regulator's mirror output device (xnmo) has 0.105 V against a VDSAT of 0.133 V. The returns bench reads the NMOS replica 0.74 mV off its target at the bottom at slow_cold (0.92 mV at mid-range), and offset_cm_corners reads 0.032 mV there.
    * - boot_switch
      - long_track, slow_cold, step from 0.1 V to VDD-0.1 V at 5 us
      - The track starts at 4 us after the hold from power-up. The gate reaches 1.62 V, a boost of 1.52 V, within 12 ns. vout dips by 35 mV while it charges the 2 pF from 5 mV and is back within the same 12 ns. After the step the gate stands 1.471 V above vout for the whole 20 us, with no decay. The switch has 0.66 V of overdrive. drv_p, x_hold and top_in are on. drv_n, x_up, chg_ct, chg_cb and keep are off, and chg_ct has 1.37 V across it.
@@ -290,4 +390,4 @@ Each block changed since the review of the first circuit was read once more as a
    * - cal_mux
      - trim, slow_cold
      - In cal the mid-supply divider sits 24 to 51 mV above VDD/2 (0.874 to 0.901 V), because about 0.6 uA of the returns' net current from the two inputs flows into its 86 kOhm. In normal use at VDD/2 the input's transmission gate is only weakly on (NMOS 0.04 V and PMOS 0.12 V of overdrive), so its resistance adds to the source's. The cal path has the same gate and its own 1 kOhm, so the search sees the same drop.
-     - The search trims at a common mode up to 51 mV above the one at which offset_trimmed is read. offset_trimmed (-0.80 to 0.45 mV at slow_cold) and offset_cm (0.026 mV after the line at slow_cold) show that this costs nothing measurable.
+     - The search trims at a common mode up to 51 mV above the one at which offset_trimmed is read. offset_trimmed (-0.80 to 0.45 mV at slow_cold) and offset_cm (0.032 mV after the line at slow_cold) show that this costs nothing measurable.

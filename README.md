@@ -12,7 +12,7 @@ vin --+-- vin / vmid --> inp --+ R_LS || Cb -> g+ --+                 folded cas
 bias_ref: vbp, vc, bias_ok      vout --> nand2(vout, cal) --> cmp --> trim_sar --> trim[5:0], cal, fb, ready, sample
 ```
 
-The circuits are SPICE subcircuits in `spice/`, one block a file, and `spice/buttrack.spice` wires them with the pins below. The logic is `rtl/trim_sar.sv`, which runs inside the transistor circuit through ngspice's d_cosim with Icarus. Every bench in `benches/` is a plain ngspice deck. `doc/failures.rst` keeps the design failures met so far with their fixes, and `doc/design_review.rst` keeps the architecture review's findings and the run that covers each.
+The circuits are SPICE subcircuits in `spice/`, one block a file, and `spice/buttrack.spice` wires them with the pins below. The logic is `rtl/trim_sar.sv`, which runs inside the transistor circuit through ngspice's d_cosim with Icarus, and goes through the kit's stock OpenROAD flow on sky130hd (`scripts/flow.sh`). `rtl/buttrack_model.sv` is a real-number model of the whole buffer for chip simulation, with the same pins and the same logic inside (`doc/model.rst`). Every transistor bench in `benches/` is a plain ngspice deck, except the model bench (`benches/model.py`), which runs its own decks at the corner to set the model's parameters and then runs the model in Icarus. `doc/datasheet.md` is the datasheet. `doc/failures.rst` keeps the design failures met so far with their fixes, and `doc/design_review.rst` keeps the architecture review's findings and the run that covers each.
 
 | pin | dir | function |
 |---|---|---|
@@ -27,27 +27,29 @@ The circuits are SPICE subcircuits in `spice/`, one block a file, and `spice/but
 
 ## Results
 
-Every figure below comes from CI's `signoff run signoff/buttrack.toml` on a clean clone of main (25 December 2026: SIGNOFF OPEN, 21 of 29 rows met, every failure on the pending list). The source column says what was simulated. In the whole circuit the input core is extracted from its drawn layout (`layout/input_core.tcl`, 1393 fF of wiring) and the other blocks are schematics with estimated wire loads. The startup and switch benches simulate the reference and the sampling switch alone, as schematics. Corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, -40 C, res and cap high) and fast_hot (ff, 1.9 V, 125 C, res and cap low). Mismatch rows draw 20 samples a corner (30 at typical for the stretch row). Rows that are not met, and parts that are not built, stand in `signoff/pending` with their reasons.
+Every figure below comes from CI's `signoff run signoff/buttrack.toml` on a clean clone of main at commit 0e512da (25 December 2026: SIGNOFF OPEN, 28 of 29 rows met, the one failure on the pending list). The source column says what was simulated. In the whole circuit the input core is extracted from its drawn layout (`layout/input_core.tcl`, 1393 fF of wiring) and the other blocks are schematics with estimated wire loads. The startup and switch benches simulate the reference and the sampling switch alone, as schematics. Corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, -40 C, res and cap high) and fast_hot (ff, 1.9 V, 125 C, res and cap low). Mismatch rows draw 20 samples a corner (30 at typical for the stretch row). Rows that are not met, and parts that are not built, stand in `signoff/pending` with their reasons.
 
 | row | limit | typical | worst over the corners | run | source | status |
 |---|---|---|---|---|---|---|
 | settling, 250 ns after a 1.4 V step | at most 1 mV | 0.045 mV | 0.451 mV (slow_cold, falling) | settle | whole circuit, core extracted | met |
 | offset after trim, 20 samples a corner | within 1 mV | -0.81 to 0.41 mV | -0.81 mV (typical); slow_cold -0.80 to 0.45, fast_hot -0.41 to 0.78 mV | trim | whole circuit, core extracted | met |
-| offset over the common mode, after the line, 20 samples | at most 2 mV | 0.10 to 0.87 mV | judged at typical | offset_cm | whole circuit, core extracted | met |
+| offset over the common mode, after the line, 20 samples | at most 2 mV | 0.09 to 0.85 mV | judged at typical | offset_cm | whole circuit, core extracted | met |
 | phase margin, track and hold, three levels | at least 55 deg | 68.8 deg | 61.9 deg (fast_hot, track, mid-range) | loop | whole circuit, core extracted | met |
 | pedestal variation | at most 1 mV | 0.38 mV | 0.58 mV (slow_cold) | pedestal | whole circuit, core extracted | met |
 | droop in 1 us at 125 C | at most 1 mV | 0.040 mV | 0.070 mV (fast_hot) | droop | whole circuit, core extracted | met |
 | supply current | at most 400 uA | 395.7 uA | typical only | supply | whole circuit, core extracted | met |
-| SNDR, 1.4 V tone near 490 kHz | at least 52 dB | not built | | model | model | pending |
+| SNDR, 1.4 V tone near 490 kHz | at least 52 dB | 58.60 dB | 57.18 dB (fast_hot; 59.91 dB at slow_cold) | model | model, parameters from the corner's block runs, core extracted | met |
 | offset before trim (stretch) | sigma at most 3 mV | 4.97 mV sigma, 30 samples | 5.22 mV sigma at slow_cold (trim bench's untrimmed readings) | trim | whole circuit, core extracted | missed, stretch |
 | adapter loop margin, three levels | at least 55 deg | 62.3 deg | 62.3 deg (typical, mid-range) | adapter | whole circuit, core extracted | met |
 | whole circuit at typical | at most 1 mV | 0.182 mV | typical only | system | whole circuit, core extracted | met |
 | whole circuit at every corner | at most 1 mV | 0.182 mV | 0.677 mV (slow_cold) | system | whole circuit, core extracted | met |
 | reference start-up, 1 us and 1 ms ramps | at most 20 us | 0.26 us | 0.49 us (slow_cold) | startup | schematic (reference alone) | met |
-| model against transistors | at most 0.5 mV | not built | | model | model | pending |
-| logic bench failures | 0 | not built | | logic | logic | pending |
-| unknown outputs after reset | 0 | not built | | logic | logic | pending |
-| setup and hold slack, routing | 0 or better | not built | | flow | flow | pending |
+| model against transistors, settled error 250 ns after the 1.4 V step | at most 0.5 mV | 0.045 mV | 0.451 mV (slow_cold, falling) | model | model against the whole circuit, core extracted | met |
+| logic bench failures | 0 | 0 of 287 checks | typical only | logic | logic and model in Icarus | met |
+| unknown outputs after reset | 0 | 0 | typical only | logic | logic in Icarus | met |
+| setup slack, slow and fast corners, 5 % derate | at least 0 ns | 2.629 ns (slow) | 4.189 ns at the fast corner | flow | routed logic, sky130hd | met |
+| hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.105 ns (fast) | 0.437 ns at the slow corner | flow | routed logic, sky130hd | met |
+| routing and DRC violations | 0 | 0 | 0 DRC errors, 0 antenna nets | flow | routed logic, sky130hd | met |
 
 The project adds rows of its own in `signoff/buttrack.toml`, from cases that the design reviews raised.
 
@@ -59,7 +61,7 @@ The project adds rows of its own in `signoff/buttrack.toml`, from cases that the
 | largest voltage across the input core's devices during the steps | at most 1.95 V | 1.71 V | 1.72 V (fast_hot) | settle | whole circuit, core extracted | met |
 | largest voltage across the sampling switch's 1.8 V devices | at most 1.95 V | 1.84 V | 1.93 V (fast_hot) | switch | schematic (switch alone) | met |
 | largest voltage across the sampling switch's thick-oxide devices | at most 5.5 V | 1.99 V | 1.99 V (typical) | switch | schematic (switch alone) | met |
-| follower error over the range after the line, no mismatch, extreme corners | at most 2 mV | | 0.199 mV (fast_hot; 0.026 mV at slow_cold) | offset_cm | whole circuit, core extracted | met |
+| follower error over the range after the line, no mismatch, extreme corners | at most 2 mV | | 0.148 mV (fast_hot; 0.032 mV at slow_cold) | offset_cm | whole circuit, core extracted | met |
 | error 250 ns after a step from a rail into the far end of the range through 1 kOhm | at most 1 mV | 0.112 mV | 0.722 mV (slow_cold, from VDD) | recovery | whole circuit, core extracted | met |
 | phase margin of the input-return regulators, three levels | at least 55 deg | 56.5 deg | 55.35 deg (slow_cold, bottom) | returns | whole circuit, core extracted | met |
 | held value against the input after a 20 us track at VDD-0.1 V | at most 1 mV | 0.222 mV | 0.578 mV (slow_cold, first track after power-up) | long_track | whole circuit, core extracted | met |
@@ -73,15 +75,15 @@ The trim bench runs the search with the logic's timing at a 2 MHz clock, reads e
 | slow_cold | 0.5145 mV | 16.46 mV | -15.21 to 17.20 mV | 0.759 mV (1.44 steps) |
 | fast_hot | 0.5153 mV | 16.49 mV | -15.60 to 16.86 mV | 0.677 mV (1.29 steps) |
 
-At typical the follower loop has 82.7 dB of DC gain at mid-range and 75.1 and 70.9 dB at 0.1 V and VDD-0.1 V (57.0 dB at VDD-0.1 V at fast_hot, the lowest), and the whole circuit is ready 180.3 us after the supply ramp with its 2 MHz clock (180.8 us at slow_cold).
+At typical the follower loop has 82.7 dB of DC gain at mid-range and 75.1 and 70.9 dB at 0.1 V and VDD-0.1 V (57.0 dB at VDD-0.1 V at fast_hot, the lowest), and the whole circuit is ready 244.25 us after the supply ramp with its 2 MHz clock (244.75 us at slow_cold), after a 192-cycle hold-off that lets the trim DAC's reference reach its full current.
 
-The input core is drawn by `layout/input_core.tcl` from the kit's device generators (`doc/input_core_layout.png`). `signoff run signoff/input_core.toml` reads SIGNOFF PASS in the same CI run: DRC clean, LVS with 36 devices and 14 ports matched, and its own row, the flatness of the differential gate response on the extracted core, at 23.9 % against 25 % (fast_hot, bottom of the range). The planted faults miller_quarter and cb_plan are caught by the phase-margin and settling rows (13.2 deg and 19.9 mV), and rls_crossed by LVS.
+The input core is drawn by `layout/input_core.tcl` from the kit's device generators (`doc/input_core_layout.png`). `signoff run signoff/input_core.toml` reads SIGNOFF PASS in the same CI run: DRC clean, LVS with 36 devices and 14 ports matched, and its own row, the flatness of the differential gate response on the extracted core, at 23.9 % against 25 % (fast_hot, bottom of the range). The planted faults miller_quarter and cb_plan are caught by the phase-margin and settling rows (13.2 deg and 19.9 mV), cb_plan_model (the same patch) by the model's agreement row (19.9 mV), start_pin_sync by the logic bench (9 failures), and rls_crossed by LVS.
 
 ## Tools and use
 
-The project needs `signoff`, the sign-off command installed on these machines, together with ngspice (45, with XSPICE and d_cosim), Icarus Verilog, Magic (to draw the input core from the kit's generators), GNU make, Python 3 with numpy and pytest, and the sky130A kit under `PDK_ROOT`. KLayout's Python module (`$PYTHON_EXE`) is used only by `make layout_png`. `signoff run` judges every row of `signoff/buttrack.limits.toml` (an equal copy of the locked specification rows) and the project's own rows, and ends with its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which CI prints first.
+The project needs `signoff`, the sign-off command installed on these machines, together with ngspice (45, with XSPICE and d_cosim), Icarus Verilog, Magic (to draw the input core from the kit's generators), OpenROAD, Yosys and OpenROAD-flow-scripts under `FLOW_HOME` (for the logic's flow), GNU make, Python 3 with numpy and pytest, and the sky130A kit under `PDK_ROOT`. KLayout's Python module (`$PYTHON_EXE`) is used only by `make layout_png`, and matplotlib only by `make datasheet_png`. `signoff run` judges every row of `signoff/buttrack.limits.toml` (an equal copy of the locked specification rows) and the project's own rows, and ends with its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which CI prints first.
 
-On a fresh machine of this kind (with signoff, ngspice, Icarus, Magic and the kit), `bash .ci/run` installs make, iverilog and ngspice from Debian where they are missing, and numpy and pytest where they are missing, and then runs `make test`.
+On a fresh machine of this kind (with signoff, ngspice, Icarus, Magic, OpenROAD, Yosys, the flow scripts and the kit), `bash .ci/run` installs make, iverilog and ngspice from Debian where they are missing, and numpy and pytest where they are missing, and then runs `make test`.
 
 | command | what it does |
 |---|---|
@@ -90,5 +92,9 @@ On a fresh machine of this kind (with signoff, ngspice, Icarus, Magic and the ki
 | `make layout_png` | makes `doc/input_core_layout.png` from that GDS with `scripts/layout_png.py`; the committed picture is generated by it |
 | `make typical` | builds the logic and runs the whole circuit at the typical corner (power-up, trim search, 1.4 V steps at 1 MS/s), printing its figures |
 | `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges, outside CI; `doc/crossings.rst` records the figures |
+| `make logic` | the logic's self-checking testbench around the model and its reset test in Icarus (`benches/logic.sh`), printing failures and unknown outputs |
+| `make flow` | trim_sar through the stock OpenROAD flow at the slow and fast corners with a 5 % derate, printing the worst slacks and the violations |
+| `make model_spectrum`, `make model_transfer`, `make model_trim_sweep` | long records on the model outside CI (8192-sample spectrum, transfer curve at 1501 levels, the search over 81 offsets) from `PARAMS`, by default `tests/cases/buttrack_typical.params`; the datasheet records their results |
+| `make datasheet_png LABEL=...` | makes the datasheet's curves in `doc/` from a sign-off run's own files with `scripts/datasheet_plots.py`; LABEL names the run in every caption |
 
-`make BENCH CORNER=slow_cold` runs one bench at one corner, for BENCH among settle, trim, trim_drift, offset_cm, offset_terms, loop, adapter, returns, recovery, pedestal, droop, supply, startup, system, switch, long_track and noise (CORNER is typical by default).
+`make BENCH CORNER=slow_cold` runs one bench at one corner, for BENCH among settle, trim, trim_drift, offset_cm, offset_terms, loop, adapter, returns, recovery, pedestal, droop, supply, startup, system, switch, long_track, noise and model (CORNER is typical by default).

@@ -63,6 +63,19 @@ def pwl(points):
     return "pwl(" + " ".join(f"{t:.6g}u {v:.6g}" for t, v in points) + ")"
 
 
+def readings(text, source):
+    """Every 'name = number' line of a run's output; a reading that is not a finite number fails."""
+    values = {}
+    for line in text.splitlines():
+        found = re.match(r"^(\w+) = (\S+)$", line.strip())
+        if found:
+            value = float(found.group(2))
+            if not np.isfinite(value):
+                raise RuntimeError(f"{source}: {found.group(1)} reads {found.group(2)}")
+            values[found.group(1)] = value
+    return values
+
+
 def run_deck(name, text):
     path = os.path.join(RUN, f"{name}.sp")
     with open(path, "w", encoding="ascii") as handle:
@@ -74,12 +87,7 @@ def run_deck(name, text):
         raise RuntimeError(f"{name}: ngspice exited with {result.returncode}, see {name}.log")
     if re.search(r"^\s*error\b\s*:", result.stdout + result.stderr, re.M | re.I):
         raise RuntimeError(f"{name}: ngspice reported an error, see {name}.log")
-    values = {}
-    for line in result.stdout.splitlines():
-        found = re.match(r"^(\w+) = (\S+)$", line.strip())
-        if found:
-            values[found.group(1)] = float(found.group(2))
-    return values
+    return readings(result.stdout, name)
 
 
 def need(values, names, deck):
@@ -331,12 +339,7 @@ def run_model(top, params, *plusargs):
         handle.write(result.stdout + result.stderr)
     if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
         raise RuntimeError(f"{top}: the model run failed, see {top}.log")
-    values = {}
-    for line in result.stdout.splitlines():
-        found = re.match(r"^(\w+) = (\S+)$", line.strip())
-        if found:
-            values[found.group(1)] = float(found.group(2))
-    return values
+    return readings(result.stdout, top)
 
 
 def spectrum(params):

@@ -143,6 +143,8 @@ Trim drift over temperature
 ---------------------------
 The trim_drift bench searches at -40 C and reads the offset at 125 C, then the reverse. Without mismatch the offset moves by 0.20 mV. Over 20 samples at typical, 3 move by more than 1 mV (worst 1.35 mV). One of them was trimmed at code 30, where the units on the two gates nearly cancel, and still moved by 1.22 mV, so this is the untrimmed offset's own temperature change and not the trim's. The row stays open. On the circuit as it now stands CI reads 2 of 20 samples above 1 mV: 1.23 mV for sample 7, trimmed at code 27 at -40 C and at code 25 at 125 C, and 1.12 mV for sample 2 (codes 25 and 23). Without mismatch the bench alone now reads 0.148 mV.
 
+The offset_terms bench, run alone at -40 C and 125 C on the same 20 samples, shows where the drift comes from. The untrimmed offset moves by 0.46 mV on average with a spread of 0.42 mV, and the trimmed drift follows it closely (correlation 0.98). What the DAC adds at the trimmed code is 0.007 mV a code away from code 33, at most 0.2 mV. In the bench's sigma budget of the untrimmed offset, the level-shift resistors' term changes most with temperature, from 0.84 to 0.63 mV sigma, because the shift voltage I_N R_LS falls by a quarter from -40 C to 125 C. The gate sources (1.26 to 1.14 mV), the sink resistors (0.42 to 0.51 mV) and the source resistors (0.14 to 0.20 mV) follow. A trim whose step followed any one of these would leave the others, and the step is held flat for the trim_step and trim_range rows. The levers left are the areas of R_LS and of the degeneration resistors, or a shift current set through a replica res_high_po so that I_N R_LS holds over temperature. Both change the drawn core and the adapter's bias, and neither has been tried.
+
 Regulated returns
 -----------------
 Each kind of return is now a set of unit devices under their own cascodes, and a replica unit with its cascode is held at inp's voltage by a small folded regulator. Below 0.8 vdd (PMOS) and above 0.2 vdd (NMOS) the regulator holds its replica at that level instead, where the cascodes keep the returns saturated. The runs below are ``signoff sim`` runs of the benches named, without mismatch unless samples are given.

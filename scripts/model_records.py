@@ -63,7 +63,7 @@ def transfer(params, out, vdd):
 
 
 def trim_sweep(params, out, vdd):
-    first, last, step = -20.0, 20.0, 0.25
+    first, last, step = -20.0, 20.0, 0.5
     path = os.path.join(out, "trim_sweep.csv")
     run("model_trim_sweep_tb", params, out, f"+vdd={vdd}", f"+samples={path}",
         f"+first_mv={first}", f"+last_mv={last}", f"+step_mv={step}")

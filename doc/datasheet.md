@@ -87,7 +87,7 @@ The project adds rows of its own, from cases that the design reviews raised.
 | held value against the input after a 20 us track at VDD-0.1 V | at most 1 mV | 0.222 mV | 0.578 mV | 0.066 mV | whole circuit, core extracted | long_track, 25 Dec 2026 | met |
 | switch gate above vout after that track | at least 1.2 V | 1.49 V | 1.46 V | 1.47 V | whole circuit, core extracted | long_track, 25 Dec 2026 | met |
 
-The trim drift is the untrimmed offset's own change with temperature. Without mismatch the trim_drift bench, run alone at typical, reads 0.148 mV, and the step itself stays within 0.5145 to 0.5171 mV over the corners.
+The trim drift is the untrimmed offset's own change with temperature. On the same 20 samples the offset_terms bench, run alone at -40 C and 125 C, gives an untrimmed change of 0.46 mV on average with a spread of 0.42 mV, which the trimmed drift follows with a correlation of 0.98, and the DAC adds at most 0.2 mV at the trimmed code. Without mismatch the trim_drift bench, run alone at typical, reads 0.148 mV, and the step itself stays within 0.5145 to 0.5171 mV over the corners.
 
 ## Settling
 

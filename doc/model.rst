@@ -10,15 +10,19 @@ The model steps every 1 ns. Outside cal the follower drives vout toward
 
     target = vin + offset(vin)
 
-and in cal toward vmid = (vdd + vss) / 2 plus the offset at mid-supply, less half a step for the half unit that the DAC moves across in cal. The error e = vout - target obeys
+and in cal toward vmid = (vdd + vss) / 2 plus the offset at mid-supply, less half a step for the half unit that the DAC moves across in cal. The first stage and the Miller capacitor are an integrator whose output g follows
 
-    e'' + (w0 / Q) e' + w0^2 e = 0
+    g' = w_u (target - vout),  clipped to the rise and fall slew rates
 
-and each step applies the exact transition matrix of that equation for 1 ns, found once from its Taylor series. Where the new speed would pass the rise or fall slew rate, vout moves at that rate instead. The offset is
+and vout follows g through the second pole,
+
+    vout' = p2 (g - vout)
+
+with w_u = w0 Q and p2 = w0 / Q, so that the loop closed on vout has the fitted natural frequency w0 and Q. While the rate is inside its limits, each 1 ns step applies the exact transition matrix of the linear pair, found once from its Taylor series. While it is clipped, g ramps and vout relaxes exactly toward the ramp. The offset is
 
     offset(v) = untrimmed_mv + table(v) - table(vmid) + (trim - 32) trim_step_mv
 
-where the table is the follower error over the input at code 32. In compare (cal high, fb low) the loop is open, and vout runs toward a rail at the unity-gain rate f0 Q times the offset at mid-supply, which is w_u = w0^2 / p2 for a loop with one integrator and a second pole p2 = w0 / Q. cmp is the nand of cal and vout against the nand's own threshold, so the search keeps the dead zone that the 40 compare cycles leave.
+where the table is the follower error over the input at code 32. In compare (cal high, fb low) the negative input is vmid as well, so the loop is open and the integrator runs at w_u times the offset at mid-supply until vout meets a rail. cmp is the nand of cal and vout against the nand's own threshold, so the search keeps the dead zone that the 40 compare cycles leave.
 
 While sample is high, vhold is vout. When sample falls, vhold takes vout plus the pedestal at that level plus one noise draw, and then moves at the droop rate of its level. bias_ok rises startup_us after en and falls with en.
 
@@ -62,7 +66,9 @@ Checks against the transistors
 
 In its run at each corner the model bench samples a 1.4 V peak-to-peak tone in bin 501 of 1024 at 1 MS/s (489.26 kHz) on two copies of the model, with and without noise, and prints ``sndr_db`` and ``sndr_clean_db``. The held value is read 1 ns before the next track, as the ADC sees it last. In its runs at edge 1 and -1 it also runs the settle bench's 1.4 V step on the transistors (input core extracted) and the same step on the model, and prints the settled error 250 ns after the step against the value 2 us after it for both, with their difference as ``settle_difference_mv``.
 
-The model carries two poles and slewing, and no more. At slow_cold the transistors still hold 0.29 mV (rising) and 0.45 mV (falling) at 250 ns, a large-signal tail that decays to 0.01 mV by 400 ns, while a 20 mV step on the same circuit holds 0.02 mV equivalent at 250 ns. The model's error there is below 1 uV, so this tail is all of the difference, and the match row holds it to 0.5 mV. A slip that adds a slow linear tail, such as both Cb at the first plan's 1 pF, parts the model from the transistors and is caught by the same row (planted fault cb_plan_model).
+The model carries two poles and slewing, and no more. At slow_cold the transistors still hold 0.29 mV (rising) and 0.45 mV (falling) at 250 ns, a large-signal tail that decays to 0.01 mV by 400 ns, while a 20 mV step on the same circuit holds 0.02 mV equivalent at 250 ns. The model's error there is below 1 uV, so this tail is all of the difference, and the match row holds it to 0.5 mV.
+
+Before 250 ns the model is a guide only. On the falling step at slow_cold the transistors stand 978, 500, 55, -2 and 9 mV from their final value at 25, 50, 75, 90 and 125 ns, and the model 1022, 496, 43, -22 and -0.3 mV (model bench parameters of the CI run at slow_cold, against the settle bench's waveform in that run). The model slews at the same rate, undershoots by about 20 mV near 90 ns where the transistors come off slewing more gently, and lacks the adapter's 9 mV bump near 125 ns. From 200 ns the two agree within 1.6 mV. A slip that adds a slow linear tail, such as both Cb at the first plan's 1 pF, parts the model from the transistors and is caught by the same row (planted fault cb_plan_model).
 
 Long records
 ------------

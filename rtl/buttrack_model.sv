@@ -1,8 +1,8 @@
 `timescale 1ns/1ps
 
 // Real-number model of buttrack for chip simulation, with the trim logic itself inside.
-// The follower is a two-pole loop whose output speed is clipped at the rise and fall
-// slew rates, and its offset is a table over the input plus the trim code's share. The
+// The follower is a two-pole loop whose integrator slews at the rise and fall rates,
+// and its offset is a table over the input plus the trim code's share. The
 // switch holds the follower's value plus the pedestal and a noise draw, then droops.
 // Every parameter is read at time 0 from the file named by +buttrack_params=FILE,
 // which the model bench writes from block simulations at one corner.
@@ -55,10 +55,10 @@ module buttrack_model #(
     logic       sample;
 
     real vout;
-    real speed;
+    real stage;
     real held;
     real next_error;
-    real next_speed;
+    real next_stage;
 
     trim_sar search (
         .clk     (clk),
@@ -194,7 +194,7 @@ module buttrack_model #(
         transition();
         noise_state = (SEED == 0) ? 32'h1 : SEED;
         vout    = 0.0;
-        speed   = 0.0;
+        stage   = 0.0;
         held    = 0.0;
         bias_ok = 1'b0;
     end
@@ -214,57 +214,71 @@ module buttrack_model #(
     always @(negedge en)
         bias_ok = 1'b0;
 
-    // Follower: two poles, clipped in speed
-    // Between steps the loop obeys e'' + (w0 / Q) e' + w0^2 e = 0, with e = vout - target,
-    // so every step applies the exact transition matrix of that equation, found once from
-    // its Taylor series. Where the new speed would pass a slew rate, vout moves at that rate.
+    // Follower: an integrator that slews, then the second pole
+    // The first stage and Miller capacitor integrate the input difference at the
+    // unity-gain rate wu = w0 Q, clipped at the slew rates, and vout follows the
+    // integrator's output with the second pole p2 = w0 / Q. The loop closed on vout then
+    // has the natural frequency w0 and the Q of the fit. While the rate is within its
+    // limits every step applies the exact transition matrix of the linear loop, found once
+    // from its Taylor series, and while it is clipped vout relaxes exactly toward the ramp.
     real step_s;
+    real unity_rate;
+    real second_pole;
+    real relax;
     real phi_ee;
-    real phi_ev;
-    real phi_ve;
-    real phi_vv;
+    real phi_eg;
+    real phi_ge;
+    real phi_gg;
     real target;
     real error;
+    real rate;
     real rising_limit;
     real falling_limit;
 
     task automatic transition();
         real w0;
-        real m_ve;
-        real m_vv;
+        real m_ee;
+        real m_eg;
+        real m_ge;
         real term_ee;
-        real term_ev;
-        real term_ve;
-        real term_vv;
+        real term_eg;
+        real term_ge;
+        real term_gg;
         real next_ee;
-        real next_ev;
-        real next_ve;
-        real next_vv;
-        w0     = 2.0 * Pi * f0_mhz * 1.0e6;
-        step_s = StepNs * 1.0e-9;
-        m_ve   = -w0 * w0 * step_s;
-        m_vv   = -w0 / q * step_s;
-        phi_ee = 1.0;
-        phi_ev = 0.0;
-        phi_ve = 0.0;
-        phi_vv = 1.0;
+        real next_eg;
+        real next_ge;
+        real next_gg;
+        w0          = 2.0 * Pi * f0_mhz * 1.0e6;
+        unity_rate  = w0 * q;
+        second_pole = w0 / q;
+        step_s      = StepNs * 1.0e-9;
+        relax       = $exp(-second_pole * step_s);
+
+        // d/dt (e, g) = (-p2 e + p2 g, -wu e), with e = vout - target and g = stage - target
+        m_ee = -second_pole * step_s;
+        m_eg = second_pole * step_s;
+        m_ge = -unity_rate * step_s;
+        phi_ee  = 1.0;
+        phi_eg  = 0.0;
+        phi_ge  = 0.0;
+        phi_gg  = 1.0;
         term_ee = 1.0;
-        term_ev = 0.0;
-        term_ve = 0.0;
-        term_vv = 1.0;
-        for (int k = 1; k <= 16; k++) begin
-            next_ee = term_ev * m_ve / k;
-            next_ev = (term_ee * step_s + term_ev * m_vv) / k;
-            next_ve = term_vv * m_ve / k;
-            next_vv = (term_ve * step_s + term_vv * m_vv) / k;
+        term_eg = 0.0;
+        term_ge = 0.0;
+        term_gg = 1.0;
+        for (int k = 1; k <= 20; k++) begin
+            next_ee = (m_ee * term_ee + m_eg * term_ge) / k;
+            next_eg = (m_ee * term_eg + m_eg * term_gg) / k;
+            next_ge = (m_ge * term_ee) / k;
+            next_gg = (m_ge * term_eg) / k;
             term_ee = next_ee;
-            term_ev = next_ev;
-            term_ve = next_ve;
-            term_vv = next_vv;
+            term_eg = next_eg;
+            term_ge = next_ge;
+            term_gg = next_gg;
             phi_ee += term_ee;
-            phi_ev += term_ev;
-            phi_ve += term_ve;
-            phi_vv += term_vv;
+            phi_eg += term_eg;
+            phi_ge += term_ge;
+            phi_gg += term_gg;
         end
         rising_limit  = slew_rise_v_us * 1.0e6;
         falling_limit = -slew_fall_v_us * 1.0e6;
@@ -283,36 +297,38 @@ module buttrack_model #(
         if (en && bias_ok && cal)
             target = target - 0.5 * trim_step_mv * 1.0e-3;
 
-        if (en && bias_ok && cal && !fb) begin
-            // In compare the negative input is vmid as well, so the loop is open and vout
-            // runs off at the unity-gain rate f0 Q times the offset until it meets a rail.
-            speed = 2.0 * Pi * f0_mhz * 1.0e6 * q * (target - (vdd + vss) / 2.0);
-            if (speed > rising_limit)
-                speed = rising_limit;
-            if (speed < falling_limit)
-                speed = falling_limit;
-            vout = vout + speed * step_s;
+        // In compare the negative input is vmid as well, so the loop is open and the
+        // integrator runs at wu times the offset until vout meets a rail.
+        if (en && bias_ok && cal && !fb)
+            rate = unity_rate * (target - (vdd + vss) / 2.0);
+        else
+            rate = unity_rate * (target - vout);
+
+        if (rate > rising_limit || rate < falling_limit || (en && bias_ok && cal && !fb)) begin
+            if (rate > rising_limit)
+                rate = rising_limit;
+            if (rate < falling_limit)
+                rate = falling_limit;
+            vout  = stage + rate * step_s - rate / second_pole
+                    + (vout - stage + rate / second_pole) * relax;
+            stage = stage + rate * step_s;
         end else begin
             error = vout - target;
-            next_error = phi_ee * error + phi_ev * speed;
-            next_speed = phi_ve * error + phi_vv * speed;
-            if (next_speed > rising_limit || next_speed < falling_limit) begin
-                speed = (next_speed > rising_limit) ? rising_limit : falling_limit;
-                vout  = vout + speed * step_s;
-            end else begin
-                speed = next_speed;
-                vout  = target + next_error;
-            end
+            next_error = phi_ee * error + phi_eg * (stage - target);
+            next_stage = phi_ge * error + phi_gg * (stage - target);
+            vout  = target + next_error;
+            stage = target + next_stage;
         end
 
-        if (vout > vdd) begin
-            vout  = vdd;
-            speed = 0.0;
-        end
-        if (vout < vss) begin
-            vout  = vss;
-            speed = 0.0;
-        end
+        // The integrator and vout stop at the rails, so nothing winds up in compare.
+        if (stage > vdd)
+            stage = vdd;
+        if (stage < vss)
+            stage = vss;
+        if (vout > vdd)
+            vout = vdd;
+        if (vout < vss)
+            vout = vss;
 
         if (sample)
             held = vout;

@@ -9,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 import measure  # noqa: E402
+import model_sim  # noqa: E402
 
 ROOT = os.getcwd()
 RUN = os.environ["SIGNOFF_DIR"]
@@ -158,12 +159,6 @@ def blocks_deck():
         reads.append(f"echo \"pedestal_mv_{k} = $&ped_mv_{k}\"")
         reads.append(f"echo \"droop_mv_us_{k} = $&droop_{k}\"")
 
-    stops = sorted({OFFSET_START + 1.9 + 2 * k for k in range(OFFSET_LEVELS)}
-                   | {t for _, t in code_reads}
-                   | {PEDESTAL_START + 1.5 + 2 * k + d
-                      for k in range(PEDESTAL_LEVELS) for d in (-0.001, 0.021, 0.481)})
-    guards = " ".join(f"{t - 0.001:.6g}u 0" for t in stops)
-
     return preamble("buttrack model parameters: offset curve, trim step, pedestal, droop, slew and poles") + f"""
 vdd vdd 0 pwl(0 0 1u {VDD})
 vhigh high 0 pwl(0 0 1u {VDD})
@@ -177,8 +172,6 @@ rsrc src vin 1k
 xdut vdd 0 en vin vhold sample cal fb trim0 trim1 trim2 trim3 trim4 trim5 cmp bias_ok buttrack_analog
 xhold vhold 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
-* a breakpoint 1 ns before every reading, so that no step passes one
-vguard guard 0 pwl(0 0 {guards} {END}u 0)
 .control
 set num_threads=1
 save v(vhold) v(src) v(xdut.vout) v(en) v(bias_ok)
@@ -250,31 +243,31 @@ echo "nand_threshold_v = $&threshold"
 
 
 def step_deck(edge):
-    """The settle bench's 1.4 V step on the transistors, for the comparison."""
-    low, high = MID - 0.7 * edge, MID + 0.7 * edge
-    return preamble("buttrack transistors: 1.4 V step tracking into 2 pF, for the model comparison") + f"""
-vdd vdd 0 pwl(0 0 1u {VDD})
-vhigh high 0 pwl(0 0 1u {VDD})
-xlines vdd 0 high sample_in 0 high 0 0 0 0 0 high en sample cal fb trim0 trim1 trim2 trim3 trim4 trim5 drivers
-vsample sample_in 0 pwl(0 0 4u 0 4.001u {VDD})
-vsrc src 0 pwl(0 {low} 15u {low} 15.001u {high})
-rsrc src vin 1k
+    """The settle bench itself, on the same netlist, for the comparison."""
+    with open(os.path.join(ROOT, "benches", "settle.sp"), encoding="ascii") as handle:
+        title, body = handle.read().split("\n", 1)
+    # the cells and the drivers come from the preamble
+    replaced = {".param edge=1\n": f".param edge={edge}\n",
+                ".include $ROOT/spice/buttrack.spice\n": "",
+                ".include $ROOT/benches/drivers.spice\n": ""}
+    for line, replacement in replaced.items():
+        if line not in body:
+            raise RuntimeError(f"benches/settle.sp no longer has '{line.strip()}'")
+        body = body.replace(line, replacement)
+    if "$ROOT" in body:
+        raise RuntimeError("benches/settle.sp includes a file that the model bench does not")
+    return preamble(title.lstrip("* ")) + body
 
-xdut vdd 0 en vin vhold sample cal fb trim0 trim1 trim2 trim3 trim4 trim5 cmp bias_ok buttrack_analog
-xhold vhold 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-vguard guard 0 pwl(0 0 15.2495u 0 15.2496u 0)
 
-.control
-set num_threads=1
-save v(vhold)
-tran 0.5n 17u 0 2n
-meas tran v_250 find v(vhold) at=15.2505u
-meas tran v_final find v(vhold) at=17u
-let error_mv = (v_250 - v_final)*1000
-echo "error_mv = $&error_mv"
-.endc
-.end
-"""
+def measured(log, names, deck):
+    """Values that meas lines printed, which the settle bench keeps unrounded."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"^{name}\s+=\s+(\S+)", log, re.M)
+        if not found:
+            raise RuntimeError(f"{deck}: no meas line for {name}")
+        values[name] = float(found[-1])
+    return values
 
 
 def block_parameters():
@@ -327,19 +320,7 @@ def block_parameters():
 
 
 def run_model(top, params, *plusargs):
-    binary = os.path.join(RUN, f"{top}.vvp")
-    sources = [os.path.join(ROOT, "benches", "model_tb.sv"),
-               os.path.join(ROOT, "rtl", "buttrack_model.sv"),
-               os.path.join(ROOT, "rtl", "trim_sar.sv")]
-    subprocess.run(["iverilog", "-g2012", "-Wall", "-s", top, "-o", binary] + sources,
-                   cwd=RUN, check=True)
-    result = subprocess.run(["vvp", "-n", binary, f"+buttrack_params={params}", f"+vdd={VDD}"]
-                            + list(plusargs), cwd=RUN, capture_output=True, text=True)
-    with open(os.path.join(RUN, f"{top}.log"), "w", encoding="ascii", errors="replace") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
-        raise RuntimeError(f"{top}: the model run failed, see {top}.log")
-    return readings(result.stdout, top)
+    return readings(model_sim.simulate(top, params, RUN, f"+vdd={VDD}", *plusargs), top)
 
 
 def spectrum(params):
@@ -357,8 +338,10 @@ def spectrum(params):
 
 
 def comparison(params, edge):
-    transistors = run_deck("step", step_deck(edge))
-    (transistor_mv,) = need(transistors, ["error_mv"], "step")
+    run_deck("step", step_deck(edge))
+    with open(os.path.join(RUN, "step.log"), encoding="ascii", errors="replace") as handle:
+        levels = measured(handle.read(), ["v_250", "v_final"], "step")
+    transistor_mv = (levels["v_250"] - levels["v_final"]) * 1000
     model = run_model("model_step_tb", params, f"+edge={edge}")
     (model_mv,) = need(model, ["error_mv"], "model_step_tb")
     print(f"transistor_error_mv = {transistor_mv:.4f}")

@@ -102,17 +102,12 @@ def read_settle(run):
     return {"wave": wave, "final": v_final, "error_mv": figures["error_mv"]}
 
 
-def line_residual(x, y):
-    slope, offset = np.polyfit(x, y, 1)
-    return y - (slope * x + offset)
-
-
 def read_offset_curve(folder):
     path = folder / "offset_cm.txt"
     data = columns(path, ["error_mv"])
     if len(data["x"]) != OFFSET_LEVELS:
         raise RunError(f"{path}: {len(data['x'])} levels, expected {OFFSET_LEVELS}")
-    residual = line_residual(data["x"], data["error_mv"])
+    residual = measure.line_residual(data["x"], data["error_mv"])
     return data["x"], residual, measure.line_residual_pp(data["x"], data["error_mv"])
 
 
@@ -200,20 +195,9 @@ def read_spectrum(run):
 
 # spectrum
 
-def bin_power(record):
-    """One-sided power of each bin from DC to fs/2, in V^2, with no window."""
-    record = np.asarray(record, dtype=float)
-    n = record.size
-    if record.ndim != 1 or n < 8 or n % 2:
-        raise ValueError(f"needs an even record of at least 8 samples, got {record.shape}")
-    power = np.abs(np.fft.rfft(record) / n) ** 2
-    power[1:-1] *= 2
-    return power
-
-
 def dbfs(record):
     full_scale = FULL_SCALE_AMPLITUDE ** 2 / 2
-    return 10 * np.log10(np.maximum(bin_power(record), 1e-30) / full_scale)
+    return 10 * np.log10(np.maximum(measure.bin_power(record), 1e-30) / full_scale)
 
 
 # figures

@@ -64,8 +64,8 @@ def read_columns(path, names):
     return result
 
 
-def line_residual_pp(x, y):
-    """Peak-to-peak of y after the least-squares line through it is removed."""
+def line_residual(x, y):
+    """y less the least-squares line through it."""
     x = _vector(x, "x", minimum=3)
     y = _vector(y, "y", minimum=3)
     _same_length(x=x, y=y)
@@ -73,8 +73,12 @@ def line_residual_pp(x, y):
         raise ValueError("x has no spread")
 
     slope, offset = np.polyfit(x, y, 1)
-    residual = y - (slope * x + offset)
-    return float(np.ptp(residual))
+    return y - (slope * x + offset)
+
+
+def line_residual_pp(x, y):
+    """Peak-to-peak of y after the least-squares line through it is removed."""
+    return float(np.ptp(line_residual(x, y)))
 
 
 def tian_loop_gain(v1, i1, v2, i2):
@@ -155,6 +159,16 @@ def trim_step(codes, offsets_mv):
     return float(step), float(low), float(high)
 
 
+def bin_power(record):
+    """One-sided power of each bin from DC to fs/2, in V^2, with no window."""
+    record = _vector(record, "record", minimum=16)
+    power = np.abs(np.fft.rfft(record) / record.size) ** 2
+    power[1:] *= 2.0
+    if record.size % 2 == 0:
+        power[-1] /= 2.0
+    return power
+
+
 def sndr_db(samples, tone_bin):
     """SNDR of a coherently sampled tone: the tone's bin against every other bin but DC."""
     record = _vector(samples, "samples", minimum=16)
@@ -166,11 +180,7 @@ def sndr_db(samples, tone_bin):
     if np.gcd(tone_bin, record.size) != 1:
         raise ValueError(f"tone_bin {tone_bin} shares a factor with {record.size} samples")
 
-    # one-sided power: every bin but DC and Nyquist stands for two
-    power = np.abs(np.fft.rfft(record - record.mean())) ** 2
-    power[1:] *= 2.0
-    if record.size % 2 == 0:
-        power[-1] /= 2.0
+    power = bin_power(record)
     if np.argmax(power[1:]) + 1 != tone_bin:
         raise ValueError(f"the largest bin is {np.argmax(power[1:]) + 1}, not the tone's {tone_bin}")
     signal = power[tone_bin]

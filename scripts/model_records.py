@@ -3,16 +3,13 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(__file__))
 import measure  # noqa: E402
-
-ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
-
+import model_sim  # noqa: E402
 
 def params_vdd(path):
     with open(path, encoding="ascii") as handle:
@@ -22,24 +19,10 @@ def params_vdd(path):
     return float(found.group(1))
 
 
-def run(top, params, out, *plusargs):
-    binary = os.path.join(out, f"{top}.vvp")
-    sources = [os.path.join(ROOT, "benches", "model_tb.sv"),
-               os.path.join(ROOT, "rtl", "buttrack_model.sv"),
-               os.path.join(ROOT, "rtl", "trim_sar.sv")]
-    subprocess.run(["iverilog", "-g2012", "-Wall", "-s", top, "-o", binary] + sources, check=True)
-    result = subprocess.run(["vvp", "-n", binary, f"+buttrack_params={os.path.abspath(params)}"]
-                            + list(plusargs), cwd=out, capture_output=True, text=True)
-    with open(os.path.join(out, f"{top}.log"), "w", encoding="ascii", errors="replace") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
-        raise RuntimeError(f"{top}: the model run failed, see {out}/{top}.log")
-
-
 def spectrum(params, out, vdd):
     count, tone_bin = 8192, 4009
     path = os.path.join(out, "spectrum.csv")
-    run("model_sndr_tb", params, out, f"+vdd={vdd}", f"+samples={path}", f"+count={count}",
+    model_sim.simulate("model_sndr_tb", params, out, f"+vdd={vdd}", f"+samples={path}", f"+count={count}",
         f"+tone_bin={tone_bin}")
     data = np.genfromtxt(path, delimiter=",", names=True, skip_header=1)
     if data.size != count:
@@ -52,7 +35,7 @@ def spectrum(params, out, vdd):
 def transfer(params, out, vdd):
     levels = 1501
     path = os.path.join(out, "transfer.csv")
-    run("model_transfer_tb", params, out, f"+vdd={vdd}", f"+samples={path}", f"+levels={levels}")
+    model_sim.simulate("model_transfer_tb", params, out, f"+vdd={vdd}", f"+samples={path}", f"+levels={levels}")
     data = np.genfromtxt(path, delimiter=",", names=True)
     if data.size != levels:
         raise RuntimeError(f"{path}: {data.size} levels, expected {levels}")
@@ -65,7 +48,7 @@ def transfer(params, out, vdd):
 def trim_sweep(params, out, vdd):
     first, last, step = -20.0, 20.0, 0.5
     path = os.path.join(out, "trim_sweep.csv")
-    run("model_trim_sweep_tb", params, out, f"+vdd={vdd}", f"+samples={path}",
+    model_sim.simulate("model_trim_sweep_tb", params, out, f"+vdd={vdd}", f"+samples={path}",
         f"+first_mv={first}", f"+last_mv={last}", f"+step_mv={step}")
     data = np.genfromtxt(path, delimiter=",", names=True)
     expected = int(round((last - first) / step)) + 1

@@ -231,6 +231,14 @@ def test_sndr_rejects(samples, tone_bin):
         measure.sndr_db(samples, tone_bin)
 
 
+def test_bin_power_parseval():
+    power = measure.bin_power(tone(amplitude=0.7) - 0.9)
+    assert power[501] == pytest.approx(0.7 ** 2 / 2, rel=1e-9)
+    assert power.sum() == pytest.approx(0.7 ** 2 / 2, rel=1e-9)
+    with pytest.raises(ValueError):
+        measure.bin_power(tone()[:8])
+
+
 # step_response, fit_two_pole
 
 def test_step_response_ends_and_overshoot():

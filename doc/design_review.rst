@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture (buttrack architecture) was reviewed before any circuit was drawn, and a second reading of it against the specification added four more cases. Each row below gives the failing case, its severity, the fix in the circuit or logic, the run that covers it, and that run's figure at the typical corner, or the reason the case is still open. Figures are transistor simulations of the whole circuit with the input core extracted from its drawn layout and the other blocks as schematics with estimated wire loads (the switch and startup benches simulate the sampling switch and the reference alone, as schematics), from CI's ``signoff run signoff/buttrack.toml`` on a clean clone of main (25 December 2026, SIGNOFF OPEN) unless another bench is named (``make BENCH CORNER=...`` runs it alone).
+The architecture (buttrack architecture) was reviewed before any circuit was drawn, and a second reading of it against the specification added four more cases. Each row below gives the failing case, its severity, the fix in the circuit or logic, the run that covers it, and that run's figure at the typical corner, or the reason the case is still open. Figures are transistor simulations of the whole circuit with the input core extracted from its drawn layout and the other blocks as schematics with estimated wire loads (the switch and startup benches simulate the sampling switch and the reference alone, as schematics), from CI's ``signoff run signoff/buttrack.toml`` on a clean clone of main (25 December 2026, SIGNOFF OPEN) unless another bench is named (``make BENCH CORNER=...`` runs it alone). Figures of the model bench are the real-number model's, with parameters from that bench's transistor runs at the same corner, and those of the logic and flow benches are Icarus and the routed logic.
 
 First review
 ------------
@@ -195,7 +195,7 @@ The first whole circuit was reviewed as a netlist and as waveforms at the three 
      - erodes the SNDR margin
      - Kept in view while the offset was cut. The noise bench runs .noise at vout in track at mid-range and prints each block's share and the kT/C of the hold capacitor.
      - noise bench (``make noise CORNER=...``), outside CI
-     - 0.58 mV rms at typical, 0.49 mV at slow_cold, 0.72 mV at fast_hot (gain stage 48 to 55 % of the power, input core 34 to 44 %), kT/C 0.04 to 0.05 mV; SNDR 57.20 dB at worst (fast_hot) on the model bench
+     - 0.58 mV rms at typical, 0.49 mV at slow_cold, 0.72 mV at fast_hot (gain stage 48 to 55 % of the power, input core 34 to 44 %), kT/C 0.04 to 0.05 mV; SNDR 57.18 dB at worst (fast_hot) on the model bench
    * - L1
      - A 100 ns start between clock edges is missed, and a track already high as ready rises converts a vhold that was never tracked.
      - breaks function for some controllers
@@ -251,7 +251,7 @@ The architecture as built (buttrack architecture as built) was given, with the s
      - Adapter current noise through R_LS, doubled by the divider, at 125 C.
      - erodes SNDR
      - noise bench
-     - 0.72 mV rms at fast_hot, of which the input core is 44 % and the gain stage 48 %; with the model's own .noise run (0.700 mV held at fast_hot) the SNDR reads 57.20 dB against 52 dB (model bench)
+     - 0.72 mV rms at fast_hot, of which the input core is 44 % and the gain stage 48 %; with the model's own .noise run (0.700 mV held at fast_hot) the SNDR reads 57.18 dB against 52 dB (model bench)
    * - V8
      - Droop with the input moving during hold, the thick-oxide booster at 1.7 V and cold, and 1.93 V on a 1.8 V device.
      - erodes margins
@@ -328,6 +328,13 @@ The reset test (``tests/logic/trim_sar_reset.sv``) holds en low from time zero w
 
 The planted fault start_pin_sync feeds the start synchroniser from the pin instead of the captured request. The logic bench reads 9 failures with it, from the cases whose search is started by a 100 ns pulse.
 
+Logic as built and routed
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The routed netlist of trim_sar (6_final.v of the flow bench in the CI run) has 35 flip-flops. They are the registers of the RTL, with the five-state machine recoded one-hot by Yosys (five flops for three), and the flow added 14 delay buffers for hold. start_request is the one register clocked by the start pin, and OpenSTA reports its clock pin as unclocked, as intended. The two unconstrained endpoints are the first stages of the start and cmp synchronisers. No slew, capacitance or fanout violator is reported at either corner. The worst hold path (0.105 ns at the fast corner) is a synchroniser flop to the next on clk.
+
+On the whole circuit (system bench of the CI run), ready rises at 244.253 us at typical in a low phase of trk, and the switch first closes on the next rising edge of trk at 244.503 us. At slow_cold ready rises at 244.753 us, inside the trk high phase from 244.5 to 245.0 us, which takes no sample, and the switch first closes at 245.503 us. Both first samples hold within 0.21 mV of the input.
+
 The real-number model
 ---------------------
 
@@ -351,12 +358,23 @@ The model (Real-number model, in the project's documents) was read against the t
      - The model carries two poles and slewing. At slow_cold the transistors hold a large-signal tail of 0.29 mV (rising) and 0.45 mV (falling) 250 ns after the 1.4 V step, which decays to 0.01 mV by 400 ns, while a 20 mV step holds only 0.02 mV equivalent at 250 ns.
      - thin margin on model_match
      - None. The tail is the adapter's recovery from the step, not a linear pole, so a small-signal fit can't carry it, and fitting it to the same 1.4 V step would make the row compare the model with itself. The match row holds it.
-     - model bench: settle_difference 0.4509 mV at slow_cold (falling) against 0.5 mV, 0.045 mV at typical
+     - model bench: settle_difference 0.4506 mV at slow_cold (falling) against 0.5 mV, 0.045 mV at typical
    * - M3
      - The noise in the SNDR row is an estimate, since ngspice has no periodic noise analysis and devices are silent in a transient.
      - the row rests on an estimate
      - The model bench runs .noise at vout in track at mid-range at each corner and adds the kT/C of 2 pF. The model draws that rms once at each opening of the switch, from a seeded generator. The SNDR without noise is printed too, so distortion can be told from noise.
-     - model bench: SNDR 58.60 / 59.85 / 57.20 dB with noise and 79.33 / 75.59 / 76.43 dB without at typical / slow_cold / fast_hot; held noise 0.595 / 0.508 / 0.700 mV rms
+     - model bench: SNDR 58.60 / 59.91 / 57.18 dB with noise and 79.18 / 75.59 / 76.53 dB without at typical / slow_cold / fast_hot; held noise 0.595 / 0.508 / 0.700 mV rms
+
+   * - M4
+     - The first model clipped vout's own speed at the slew rate, so it left the step at once and stood 94 mV nearer the final value than the transistors 25 ns into the falling step at slow_cold.
+     - the model's shape before 250 ns
+     - The model now slews its integrator and reaches vout through the second pole, as the two-stage amplifier does (Real-number model, Equations). It stands 1022 mV from the final value at 25 ns against 978 mV on the transistors, still undershoots by about 20 mV near 90 ns and lacks the adapter's 9 mV bump near 125 ns. The settled error at 250 ns does not change.
+     - model bench and the settle bench's waveform at slow_cold, falling; model_match 0.451 mV
+   * - M5
+     - M1 was fixed in the logic, not where it starts. The slow node is vbu, the gate line of the DAC's 21 diode cells and 65 unit cells (32 um2 each). It starts at vdd, and the 0.1 uA of xn2 pulls it down to 0.62 V at about 17 mV/us (about 6 pF), so the units conduct only after 60 to 70 us at slow_cold. The reference loop itself (vg, R_ref) settles within 5 us.
+     - trim time
+     - None in this work. The 192-cycle hold-off covers it, at a cost of 64 us of trim time once after each power-up. A start-up current on vbu that stops once the diode conducts would take it out, but it would touch the unit line that sets every step, so it needs the trim and trim_drift benches at every corner.
+     - transient of trim_dac from a 1 us supply ramp at slow_cold, code 0 (vbu, vg, the diode's current and the offset), outside CI
 
 Operating points at the worst corner
 ------------------------------------

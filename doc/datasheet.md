@@ -41,7 +41,7 @@ start is captured on its own rising edge, so a pulse of any width is served, eve
 
 ## Results
 
-Every figure below comes from CI's sign-off run of 25 December 2026 on a clean clone of commit 0e512da (SIGNOFF OPEN, 28 of 29 rows met, the one miss on the pending list), unless the row says otherwise. The corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.9 V, 125 C, resistors and capacitors low). For rows with several cases (edges, levels, ramps) each corner's column gives its worst case. Mismatch rows give the spread over their samples. The source column says what was simulated. In the whole circuit the input core is extracted from its drawn layout (1393 fF of wiring) and the other blocks are schematics with estimated wire loads. The startup and switch benches simulate the reference and the sampling switch alone, as schematics. A row that is not met, or a part that is not built yet, stands on the project's pending list with its reason.
+Every figure below comes from CI's sign-off run of 25 December 2026 on a clean clone of main (SIGNOFF OPEN, 28 of 29 rows met, the one miss on the pending list), unless the row says otherwise. The curves of the settle, offset_cm and pedestal benches come from an earlier CI run of the same day (commit 0e512da), whose figures in those benches are the same. The corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.9 V, 125 C, resistors and capacitors low). For rows with several cases (edges, levels, ramps) each corner's column gives its worst case. Mismatch rows give the spread over their samples. The source column says what was simulated. In the whole circuit the input core is extracted from its drawn layout (1393 fF of wiring) and the other blocks are schematics with estimated wire loads. The startup and switch benches simulate the reference and the sampling switch alone, as schematics. A row that is not met, or a part that is not built yet, stands on the project's pending list with its reason.
 
 ### Rows of the specification
 
@@ -131,7 +131,7 @@ The pedestal itself lies between -1.96 and -3.77 mV over the range and the corne
 
 ngspice has no periodic noise analysis, and its devices are silent in transient, so the noise of this clocked circuit is an estimate from .noise. The noise bench runs .noise on the tracking follower at mid-range and integrates the noise at vout from 1 kHz to 1 GHz, including the 1 kOhm source. It reads 0.58 mV rms at typical, 0.49 mV at slow_cold and 0.72 mV at fast_hot, of which the gain stage is 48 to 55 % of the power and the input core 34 to 44 %. The hold capacitor adds kT/C of 0.04 to 0.05 mV. These are runs of the noise bench alone, outside CI, recorded in the design review (finding F9) on an earlier state of the circuit.
 
-The model bench makes its own .noise run at each corner, at vout in track at mid-range from 1 kHz to 1 GHz, and adds kT/C. The held noise that the model draws at every opening of the switch is 0.595 mV rms at typical, 0.508 mV at slow_cold and 0.700 mV at fast_hot. With it the SNDR reads 58.60, 59.91 and 57.18 dB, and without it 79.33, 75.59 and 76.43 dB, so noise sets the SNDR and distortion from the offset curve, the pedestal and slewing lies about 20 dB below it.
+The model bench makes its own .noise run at each corner, at vout in track at mid-range from 1 kHz to 1 GHz, and adds kT/C. The held noise that the model draws at every opening of the switch is 0.595 mV rms at typical, 0.508 mV at slow_cold and 0.700 mV at fast_hot. With it the SNDR reads 58.60, 59.91 and 57.18 dB, and without it 79.18, 75.59 and 76.53 dB, so noise sets the SNDR and distortion from the offset curve, the pedestal and slewing lies about 20 dB below it.
 
 ## Model
 
@@ -146,7 +146,7 @@ The model bench makes its own .noise run at each corner, at vout in track at mid
 
 The model's settled error 250 ns after the 1.4 V step is below 1 uV at every corner, so the model_match row reads the transistors' own error. At slow_cold that is a large-signal tail of the adapter (0.29 mV rising, 0.45 mV falling), which a two-pole model does not carry, and it stands at 0.451 mV against the 0.5 mV limit.
 
-![Model bench at typical, from the CI sign-off run of 25 December 2026, commit 0e512da](model_spectrum.png)
+![Model bench at typical, run alone with signoff sim on 25 December 2026, with the same figures as the CI run](model_spectrum.png)
 
 The spectrum is the model's record at typical, 1024 samples of a 1.4 V p-p tone in bin 501 at 1 MS/s (489.3 kHz), with no window. 0 dBFS is a sine over the whole input range at 1.8 V. The legend gives the SNDR of the records with and without noise.
 

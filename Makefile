@@ -6,7 +6,7 @@ SIM := signoff sim $(CONFIG)
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-BENCHES := settle trim trim_drift offset_cm offset_terms loop adapter returns recovery pedestal droop supply startup system switch long_track noise model
+BENCHES := settle trim trim_drift offset_cm offset_terms loop adapter returns recovery pedestal droop supply startup system switch long_track track_start noise model
 
 .PHONY: all setup plot_setup rtl layout layout_png datasheet_png crossings typical logic flow $(RECORDS) test unit signoff $(BENCHES) clean
 

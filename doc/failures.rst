@@ -190,3 +190,7 @@ The offset_cm bench stepped its 17 levels from 14 to 48 us after the supply ramp
 Comparator threshold swept on the whole circuit
 -----------------------------------------------
 The model bench first found the nand's threshold with a DC sweep of a second cal_mux placed beside the whole buffer, so each of the 1601 points solved the whole circuit and the deck ran for more than 9 minutes. The sweep is now a deck of its own with cal_mux alone and a kit buffer as its load, which takes 0.4 s and reads 0.757 V at typical.
+
+Loop margin read with the bootstrap empty
+-----------------------------------------
+The loop bench took its operating point with sample high. An operating point leaves the 400 fF bootstrap capacitor empty, so in track the switch's gate sat near vdd. The switch was off at the top of the range and only weakly on at mid-range, and the 2 pF was not fully in the loop. At ss, -40 C, 1.7 V with the passives low the bench read 62.3 deg in track at mid-range. The bench now takes its first operating point in hold, where the drivers charge ct to vdd and cb to vss, and then tracks into the 2 pF in a 2.2 us transient. A DC source holds the switch's gate at the voltage it then stands above cb for a second operating point and the two ac runs, and the bench prints the switch's on-resistance (1/gds of the switch device). The same crossing now reads 55.23 deg, and typical, slow_cold and fast_hot read 64.68, 64.85 and 61.48 deg, all at mid-range in track. The on-resistance is 113 to 267 Ohm over the corners and crossings, highest at ss, 125 C, 1.7 V at the top of the range. We first put the source across the capacitor. At ff, -40 C, 1.7 V with the input at the top the operating point then left the gate 0.33 V below vout. There cb sits within a threshold of vdd, so x_pass cannot pull x down and the driver latch may rest in its hold state. With the gate held against cb the latch has one state, and at mid-range the two ways read the same 57.58 deg and 117.46 Ohm.

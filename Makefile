@@ -8,7 +8,7 @@ export PDK_ROOT
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BENCHES := settle trim trim_drift offset_cm offset_terms loop adapter returns recovery pedestal droop supply startup system switch long_track noise model
 
-.PHONY: all setup plot_setup rtl layout layout_png datasheet_png crossings typical logic flow $(RECORDS) test unit signoff $(BENCHES) clean
+.PHONY: all setup plot_setup rtl layout layout_png datasheet_png crossings compensation_spread typical logic flow $(RECORDS) test unit signoff $(BENCHES) clean
 
 all: rtl layout
 
@@ -51,6 +51,10 @@ crossings: setup rtl layout
 	    --out build/crossings/$$bench > build/crossings/$$bench.log 2>&1 || status=1; \
 	  grep -v '^Not a sign-off' build/crossings/$$bench.log; \
 	done; exit $$status
+
+# settle bench at the three corners with Cc and Rz 15 % below and above, on patched copies in build/
+compensation_spread: setup rtl layout
+	python3 scripts/compensation_spread.py build/compensation_spread
 
 # the logic's testbench around the model and its reset test, in Icarus
 logic:

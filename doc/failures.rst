@@ -194,3 +194,7 @@ The model bench first found the nand's threshold with a DC sweep of a second cal
 Loop margin read with the bootstrap empty
 -----------------------------------------
 The loop bench took its operating point with sample high. An operating point leaves the 400 fF bootstrap capacitor empty, so in track the switch's gate sat near vdd. The switch was off at the top of the range and only weakly on at mid-range, and the 2 pF was not fully in the loop. At ss, -40 C, 1.7 V with the passives low the bench read 62.3 deg in track at mid-range. The bench now takes its first operating point in hold, where the drivers charge ct to vdd and cb to vss, and then tracks into the 2 pF in a 2.2 us transient. A DC source holds the switch's gate at the voltage it then stands above cb for a second operating point and the two ac runs, and the bench prints the switch's on-resistance (1/gds of the switch device). The same crossing now reads 55.23 deg, and typical, slow_cold and fast_hot read 64.68, 64.85 and 61.48 deg, all at mid-range in track. The on-resistance is 113 to 267 Ohm over the corners and crossings, highest at ss, 125 C, 1.7 V at the top of the range. We first put the source across the capacitor. At ff, -40 C, 1.7 V with the input at the top the operating point then left the gate 0.33 V below vout. There cb sits within a threshold of vdd, so x_pass cannot pull x down and the driver latch may rest in its hold state. With the gate held against cb the latch has one state, and at mid-range the two ways read the same 57.58 deg and 117.46 Ohm.
+
+Power-up state with Cc at 20 um
+-------------------------------
+The state noted under Phase margin at the crossings with the passives low returns on the settle bench as it stood then (commit 05d313d), with sample high from the supply ramp, Cc at 20 um and Rz at 14 um (slow_cold, falling step, 334.87 mV with 0.844 V before the step). The netlists as they now stand give the same figures on that bench. No loop held the amplifier. From 3 us on vout sat at 1.551 V with the input, o1 at 0.694 V, the o1 clamp was off (nd at 9 mV) and both gates sat at 0.512 V. It was vhold that stood at 0.84 V. Without a hold before the track the bootstrap capacitor builds up only through chg_ct and top_in (see Boost never built up from power-up at the top), and at 14.9 us the gate stood only 0.54 V above vhold. The boost creeps up and then snaps through, and vhold reached the input at 22.8 us with Cc at 20 um and at 14.59 us with 19 um, just 0.41 us before the step. While the amplifier comes up, vout falls to 0.08 V at 1.87 us and top_in pulls cb down to about 0.2 V, and the creep starts from there. It is slow and follows small differences in that transient, so a small change of Cc moves the snap by microseconds. The settle bench now holds until 4 us, as the logic does, so the capacitor is charged before the first track. With Cc at 20 um and Rz at 14 um it then reads 0.42 mV at slow_cold on the falling step, with vhold at 1.5506 V before it. With Cc and Rz 15 % below and above their values in all four combinations (make compensation_spread), every step at the three corners reads at most 0.471 mV, and vhold is at the input before every step. The settling_mismatch row reads 0.099 to 0.723 mV over its 10 samples at slow_cold, with vhold 1.539 to 1.560 V before the step. No circuit change was made, because the logic keeps sample low through reset and the search, so no track starts without a hold.

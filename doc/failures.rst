@@ -190,3 +190,11 @@ The offset_cm bench stepped its 17 levels from 14 to 48 us after the supply ramp
 Comparator threshold swept on the whole circuit
 -----------------------------------------------
 The model bench first found the nand's threshold with a DC sweep of a second cal_mux placed beside the whole buffer, so each of the 1601 points solved the whole circuit and the deck ran for more than 9 minutes. The sweep is now a deck of its own with cal_mux alone and a kit buffer as its load, which takes 0.4 s and reads 0.757 V at typical.
+
+Return regulator margin at the crossings with the passives low
+--------------------------------------------------------------
+The returns bench, run at the crossings without mismatch, read the PMOS regulator at 48.66 deg at ff, -40 C, 1.7 V with the passives low (fast_cold, bottom of the range) and at 51.27 deg at ss, -40 C, 1.7 V with the passives low (slow_passives_low, bottom). Its 0.72 pF MIM sets the dominant pole, and with the passives low the crossover moves up to 9.7 to 10.5 MHz, where the amplifier's inner nodes have already taken about 40 degrees. The runs below are ``signoff sim`` runs without mismatch, and recovery is the recovery bench at slow_cold (edges 1 and -1).
+
+A MIM of 23 by 23 um read 55.09 deg at fast_cold and 57.22 deg at slow_passives_low, too close to the limit, with recovery at 0.72 and 0.50 mV. At 26 by 26 um it read 59.06 and 60.90 deg, but recovery read 1.08 mV from 0 V and 10.4 mV from VDD, because the output came back from its stop more slowly. A tail of three quarters (xpt 3 um wide) read 59.24 and 60.02 deg with recovery at 0.41 and 0.015 mV, but it took 7 dB off the loop's DC gain at fast_cold and, with a lower gm, raises the offset that the fold sources' mismatch gives, so it was not kept.
+
+The MIM is back at 19 by 19 um with a res_high_po of 0.35 by 10 um (about 11 kOhm) in series, whose zero near 20 MHz returns the phase without slowing the output's recovery. With 6 um of resistor the bench read 61.32 and 64.03 deg. With 10 um the worst PMOS margin over the three corners and the five crossings, at the three levels, is 68.11 deg (fast_cold, bottom), and the worst of both regulators is 62.78 deg (NMOS, fast_hot, mid-range). The gain margin is at least 14.5 dB. Recovery reads 0.388 and 0.660 mV, offset_cm 0.031 mV at typical, and the supply bench 395.68 uA at typical, as before.

@@ -131,7 +131,10 @@ xpmd mpe mpd vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=
 xpme mpd vcgn mpe vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpmo mpo mpd vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpmk regp_amp vcgn mpo vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xccp regp_amp vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+* 11 kOhm in series with the MIM puts a zero near 20 MHz, which takes back the phase that the
+* fold, mirror and replica nodes lose at ff, -40 C. A larger MIM slowed recovery from a rail.
+xccp nzp vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+xrzp regp_amp nzp vss sky130_fd_pr__res_high_po_0p35 l=10
 * While npr is clamped the amplifier would run its output up to vdd and need 300 ns to come
 * back. xpwc stops it about 0.3 V above its highest working level, set by a low-density copy
 * of xprc from vdd.

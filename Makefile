@@ -6,7 +6,7 @@ SIM := signoff sim $(CONFIG)
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-BENCHES := settle trim trim_drift offset_cm offset_terms loop adapter returns recovery pedestal droop supply startup system switch long_track noise model
+BENCHES := settle trim trim_drift offset_cm offset_terms loop adapter returns reference recovery pedestal droop supply startup system switch long_track noise model
 
 .PHONY: all setup plot_setup rtl layout layout_png datasheet_png crossings typical logic flow $(RECORDS) test unit signoff $(BENCHES) clean
 
@@ -42,7 +42,7 @@ $(BENCHES): setup rtl layout
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 CROSSINGS := slow_hot,fast_cold,fast_hot_low,slow_passives_low,fast_passives_high
-CROSSING_BENCHES := startup adapter loop switch settle
+CROSSING_BENCHES := startup adapter loop returns reference switch settle
 
 crossings: setup rtl layout
 	mkdir -p build/crossings

@@ -19,7 +19,7 @@ xmux vdd 0 vin vout cal fb inp inn cmp cal_mux
 xcore vdd 0 vc inp inn cs rs nm vbd vcp sum_p sum_n gp gn input_core
 xibias vdd 0 vbp inp inn cs rs nm vbd vcp regp regp regn regn input_bias
 xgain vdd 0 vbp sum_p sum_n vamp gain_stage
-xdac vdd 0 en vbp vc cal trim0 trim1 trim2 trim3 trim4 trim5 gp gn trim_dac
+xdac vdd 0 en vbp vc cal trim0 trim1 trim2 trim3 trim4 trim5 gp gn vg vg trim_dac
 xswitch vdd 0 sample vout vhold boot_switch
 xhold vhold 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 cwvout vout 0 40f

@@ -7,7 +7,7 @@ xmux vdd vss vin vout cal fb inp inn cmp cal_mux
 xcore vdd vss vc inp inn cs rs nm vbd vcp sum_p sum_n gp gn input_core
 xibias vdd vss vbp inp inn cs rs nm vbd vcp regp regp regn regn input_bias
 xgain vdd vss vbp sum_p sum_n vout gain_stage
-xdac vdd vss en vbp vc cal trim0 trim1 trim2 trim3 trim4 trim5 gp gn trim_dac
+xdac vdd vss en vbp vc cal trim0 trim1 trim2 trim3 trim4 trim5 gp gn vg vg trim_dac
 xswitch vdd vss sample vout vhold boot_switch
 
 * routing between the blocks

@@ -1,5 +1,5 @@
 * buttrack trim DAC: 6-bit binary units steered between the pair's gates
-.subckt trim_dac vdd vss en vbp vc cal t0 t1 t2 t3 t4 t5 gp gn
+.subckt trim_dac vdd vss en vbp vc cal t0 t1 t2 t3 t4 t5 gp gn ref_amp ref_gate
 
 * enable
 xen_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -18,17 +18,21 @@ xrref2 r2 r3 vss sky130_fd_pr__res_high_po_1p41 l=216
 xrref3 r3 vss vss sky130_fd_pr__res_high_po_1p41 l=216
 xpe e vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xqe vss vss e sky130_fd_pr__pnp_05v5_W3p40L3p40
-xot ot vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xoa vg r ot ot sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xob od e ot ot sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xol1 vg od vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* amplifier
+* The long tail keeps the crossover near 0.7 MHz, below the poles at r and vbr. The pair is
+* narrow, so its VSG lifts ot far enough above vg at 125 C, where VBE is lowest.
+xot ot vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xoa ref_amp r ot ot sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xob od e ot ot sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xol1 ref_amp od vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xol2 od od vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 1.8 pF, because the 200 kOhm of R_ref puts a pole inside the loop that rang at ff, -40 C with 0.8 pF
-xcg vg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xoff vg en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcg ref_amp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xoff ref_amp en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * degenerated driver, which keeps the loop's gain after the amplifier near 2
-xq vbr vg nq vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* A wide low-Vt device, so vg stays low enough for the amplifier's output at ff, 125 C.
+xq vbr ref_gate nq vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrq nq vss vss sky130_fd_pr__res_high_po_0p35 l=54
 
 * reference copies, 0.23 uA a cell, 14 cells into R_ref, 4 into the divider, and 8 as the

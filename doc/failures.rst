@@ -197,7 +197,7 @@ The returns bench, run at the crossings without mismatch, read the PMOS regulato
 
 A MIM of 23 by 23 um read 55.09 deg at fast_cold and 57.22 deg at slow_passives_low, too close to the limit, with recovery at 0.72 and 0.50 mV. At 26 by 26 um it read 59.06 and 60.90 deg, but recovery read 1.08 mV from 0 V and 10.4 mV from VDD, because the output came back from its stop more slowly. A tail of three quarters (xpt 3 um wide) read 59.24 and 60.02 deg with recovery at 0.41 and 0.015 mV, but it took 7 dB off the loop's DC gain at fast_cold and, with a lower gm, raises the offset that the fold sources' mismatch gives, so it was not kept.
 
-The MIM is back at 19 by 19 um with a res_high_po of 0.35 by 10 um (about 11 kOhm) in series, whose zero near 20 MHz returns the phase without slowing the output's recovery. With 6 um of resistor the bench read 61.32 and 64.03 deg. With 10 um the worst PMOS margin over the three corners and the five crossings, at the three levels, is 68.11 deg (fast_cold, bottom), and the worst of both regulators is 62.78 deg (NMOS, fast_hot, mid-range). The gain margin is at least 14.5 dB. Recovery reads 0.388 and 0.660 mV, offset_cm 0.031 mV at typical, and the supply bench 395.68 uA at typical, as before.
+The MIM is back at 19 by 19 um with a res_high_po of 0.35 by 10 um (about 11 kOhm) in series, whose zero near 20 MHz returns the phase without slowing the output's recovery. With 6 um of resistor the bench read 61.32 and 64.03 deg. With 10 um the worst PMOS margin over the three corners and the five crossings, at the three levels, is 68.11 deg (fast_cold, bottom), and the worst of both regulators is 62.78 deg (NMOS, fast_hot, mid-range). The gain margin is at least 14.5 dB. Recovery reads 0.388 and 0.660 mV, offset_cm 0.031 mV at typical, and the supply bench 395.68 uA at typical, as before. The settle bench reads 0.28 and 0.47 mV at slow_cold.
 
 Trim reference loop without a margin
 ------------------------------------
@@ -205,4 +205,4 @@ The reference bench breaks the trim DAC's reference loop between vg and the driv
 
 A low-Vt driver lowered vg by 0.11 V and brought the DC gain at fast_hot to 37.5 dB, but the margin stayed at 29 to 39 deg. Half the amplifier's tail current (xot 6 um long) gave 55.1 to 60.6 deg, and a quarter (12 um) gave 67.5 to 70.5 deg, but the pair's lower VSG brought ot back down towards vg, and fast_hot read 30.3 and 23.5 dB with R_ref 3.3 and 7.4 mV off VBE. A pair 2 um wide instead of 8 um raises its VSG and takes capacitance off r. With the 12 um tail it read 73.0 to 75.2 deg but still 29.2 dB and -5.3 mV at fast_hot, and with the 6 um tail 66.2 to 70.3 deg, 33.1 dB and -2.9 mV. A driver 4 um wide instead of 1 um then lowered vg by another 0.1 V.
 
-The DAC keeps the narrow pair, the 6 um tail and the wide low-Vt driver. The bench reads 62.61 deg at fast_hot as the worst of the three corners and the five crossings (63.77 deg at fast_cold, 64.23 deg at typical), with R_ref within 0.81 mV of VBE at every one of them and at least 43.7 dB of DC gain. The trim bench reads a step of 0.5175 mV and a span of 16.56 mV at typical without mismatch, and the supply bench 394.93 uA (0.75 uA less than before). In a deck of bias_ref and the DAC alone at slow_cold, the units reach 99 % of their final current 93.4 us after a 1 us supply ramp, against 92.2 us before the change.
+The DAC keeps the narrow pair, the 6 um tail and the wide low-Vt driver. The bench reads 62.61 deg at fast_hot as the worst of the three corners and the five crossings (63.77 deg at fast_cold, 64.23 deg at typical), with R_ref within 0.81 mV of VBE at every one of them and at least 43.7 dB of DC gain. The trim bench without mismatch reads a step of 0.5175, 0.5149 and 0.5200 mV and a span of 16.56, 16.48 and 16.64 mV at typical, slow_cold and fast_hot. The step at fast_hot rose by 0.9 %, likely because R_ref is now held at VBE there instead of 11 mV below it. The supply bench reads 394.93 uA (0.75 uA less than before). In a deck of bias_ref and the DAC alone at slow_cold, the units reach 99 % of their final current 93.4 us after a 1 us supply ramp, against 92.2 us before the change.

@@ -203,6 +203,6 @@ Trim reference loop without a margin
 ------------------------------------
 The reference bench breaks the trim DAC's reference loop between vg and the driver's gate and reads its margin by Tian's method. On the DAC as it stood it read 32.0 deg at typical with a crossover of 1.70 MHz, 30.8 deg at fast_cold (2.35 MHz) and at most 43.5 deg at any corner or crossing. The poles at r (R_ref with the pair's gate) and at vbr (the eight diode cells with the 26 gates they drive) lie near 2 MHz, just above the crossover. At ff and 125 C the amplifier had also run out of room, with ot only 0.15 V above vg, so the loop's DC gain fell to 19 dB and R_ref sat 11.3 mV below VBE (fast_hot). The runs below are the reference bench at slow_cold, fast_hot and fast_cold without mismatch.
 
-A low-Vt driver lowered vg by 0.11 V and brought the DC gain at fast_hot to 37.5 dB, but the margin stayed at 29 to 39 deg. Half the amplifier's tail current (xot 6 um long) gave 55.1 to 60.6 deg, and a quarter (12 um) gave 67.5 to 70.5 deg, but the pair's lower VSG brought ot back down towards vg, and fast_hot read 30.3 and 23.5 dB with R_ref 3.3 and 7.4 mV off VBE. A pair 2 um wide instead of 8 um raises its VSG and takes capacitance off r. With the 12 um tail it read 73.0 to 75.2 deg but still 29.2 dB and -5.3 mV at fast_hot, and with the 6 um tail 66.2 to 70.3 deg, 33.1 dB and -2.9 mV. A driver 4 um wide instead of 1 um then lowered vg by another 0.1 V.
+A low-Vt driver lowered vg by 0.11 V and brought the DC gain at fast_hot to 37.5 dB, but the margin stayed at 29 to 39 deg. A tail (xot) 6 um long instead of 2 um, which carries a third of the current, gave 55.1 to 60.6 deg, and one 12 um long gave 67.5 to 70.5 deg, but the pair's lower VSG brought ot back down towards vg, and fast_hot read 30.3 and 23.5 dB with R_ref 3.3 and 7.4 mV off VBE. A pair 2 um wide instead of 8 um raises its VSG and takes capacitance off r. With the 12 um tail it read 73.0 to 75.2 deg but still 29.2 dB and -5.3 mV at fast_hot, and with the 6 um tail 66.2 to 70.3 deg, 33.1 dB and -2.9 mV. A driver 4 um wide instead of 1 um then lowered vg by another 0.1 V.
 
 The DAC keeps the narrow pair, the 6 um tail and the wide low-Vt driver. The bench reads 62.61 deg at fast_hot as the worst of the three corners and the five crossings (63.77 deg at fast_cold, 64.23 deg at typical), with R_ref within 0.81 mV of VBE at every one of them and at least 43.7 dB of DC gain. The trim bench without mismatch reads a step of 0.5175, 0.5149 and 0.5200 mV and a span of 16.56, 16.48 and 16.64 mV at typical, slow_cold and fast_hot. The step at fast_hot rose by 0.9 %, likely because R_ref is now held at VBE there instead of 11 mV below it. The supply bench reads 394.93 uA (0.75 uA less than before). In a deck of bias_ref and the DAC alone at slow_cold, the units reach 99 % of their final current 93.4 us after a 1 us supply ramp, against 92.2 us before the change.

@@ -214,3 +214,7 @@ The reference bench breaks the trim DAC's reference loop between vg and the driv
 A low-Vt driver lowered vg by 0.11 V and brought the DC gain at fast_hot to 37.5 dB, but the margin stayed at 29 to 39 deg. A tail (xot) 6 um long instead of 2 um, which carries a third of the current, gave 55.1 to 60.6 deg, and one 12 um long gave 67.5 to 70.5 deg, but the pair's lower VSG brought ot back down towards vg, and fast_hot read 30.3 and 23.5 dB with R_ref 3.3 and 7.4 mV off VBE. A pair 2 um wide instead of 8 um raises its VSG and takes capacitance off r. With the 12 um tail it read 73.0 to 75.2 deg but still 29.2 dB and -5.3 mV at fast_hot, and with the 6 um tail 66.2 to 70.3 deg, 33.1 dB and -2.9 mV. A driver 4 um wide instead of 1 um then lowered vg by another 0.1 V.
 
 The DAC keeps the narrow pair, the 6 um tail and the wide low-Vt driver. The bench reads 62.61 deg at fast_hot as the worst of the three corners and the five crossings (63.77 deg at fast_cold, 64.23 deg at typical), with R_ref within 0.81 mV of VBE at every one of them and at least 43.7 dB of DC gain. The trim bench without mismatch reads a step of 0.5175, 0.5149 and 0.5200 mV and a span of 16.56, 16.48 and 16.64 mV at typical, slow_cold and fast_hot. The step at fast_hot rose by 0.9 %, likely because R_ref is now held at VBE there instead of 11 mV below it. The supply bench reads 394.93 uA (0.75 uA less than before). In a deck of bias_ref and the DAC alone at slow_cold, the units reach 99 % of their final current 93.4 us after a 1 us supply ramp, against 92.2 us before the change.
+
+Follower margin at the crossings with the switch on
+---------------------------------------------------
+With the switch really on, the loop bench read 55.23 deg in track at mid-range at ss, -40 C, 1.7 V with the passives low (slow_passives_low), the corner with the smallest Cc and Rz, and 56.65 deg at ff, 125 C, 1.7 V (fast_hot_low). That meets the row by a quarter of a degree, so Cc and Rz were set again on the loop bench at slow_passives_low (track, mid-range, without mismatch) and the settle bench at slow_cold. Cc at 20 um on 16 um of Rz read 58.09 deg, Cc at 19 um on 19 um of Rz 56.79 deg, Cc at 21 um on 16 um of Rz 60.67 deg (settle 0.351 and 0.346 mV at slow_cold, edges 1 and -1), and Cc at 20 um on 18 um of Rz 59.18 deg (settle 0.318 and 0.410 mV). We kept 20 um on 18 um, the smaller capacitor of the two that clear the crossing by 4 deg. Over the three corners and the five crossings its worst margin in track is now 59.18 deg (slow_passives_low), then 60.38 deg (fast_hot_low) and 61.56 deg (fast_cold), and the settle bench reads 0.004 and 0.060 mV at typical and 0.018 and 0.032 mV at fast_hot. The planted Miller fault now halves the 20 um side.

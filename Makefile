@@ -40,9 +40,9 @@ layout_png: layout
 $(BENCHES): setup rtl layout
 	$(SIM) $@ --corner $(CORNER)
 
-# each block's shortest bench at the crossings of the specification's ranges, outside CI
+# the blocks' benches and every loop at the crossings of the specification's ranges, outside CI
 CROSSINGS := slow_hot,fast_cold,fast_hot_low,slow_passives_low,fast_passives_high
-CROSSING_BENCHES := startup adapter loop returns reference switch settle
+CROSSING_BENCHES := startup adapter loop returns reference switch pedestal settle track_start
 
 crossings: setup rtl layout
 	mkdir -p build/crossings

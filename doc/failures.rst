@@ -190,3 +190,31 @@ The offset_cm bench stepped its 17 levels from 14 to 48 us after the supply ramp
 Comparator threshold swept on the whole circuit
 -----------------------------------------------
 The model bench first found the nand's threshold with a DC sweep of a second cal_mux placed beside the whole buffer, so each of the 1601 points solved the whole circuit and the deck ran for more than 9 minutes. The sweep is now a deck of its own with cal_mux alone and a kit buffer as its load, which takes 0.4 s and reads 0.757 V at typical.
+
+Loads on the sample chain at its old drive
+------------------------------------------
+The first try at the sample chain's kicks put 35 fF on sd, sb2 and sd2 and left inv2 to inv4 at minimum size. On a working deck of the switch bench at fast_hot, which prints each device's largest voltage, those nodes then rose only 4 to 9 mV above vdd instead of up to 27 mV. The chain was slower, though, and cb rose 82 mV above vdd at the start of hold at the top of the range, so chg_cb read 1.982 V. With another 55 fF on sin the chain was later still, cb rose 59 mV above vdd (1.959 V) and the bench's pedestal variation went from 0.50 to 1.35 mV. Both were dropped.
+
+Slower edge into inv1
+---------------------
+55 fF on sin behind the old 9 kOhm resistor removed the 31 mV kick on sin and brought the switch bench at fast_hot to 1.9215 V (working deck). sin then crossed mid-supply 0.34 ns later, the gate fell in 0.142 ns instead of 0.125 ns, and the bench's pedestal variation rose to 1.20 mV. Two 1.5 kOhm sections with 20 fF between them and 44 fF on sin cut the kick on sb from 18 to 13 mV, but they were slower as well (1.9219 V, with a pedestal variation of 0.65 mV). Both were dropped, because the pedestal depends on the shape of the sample edge.
+
+Wider drivers under heavier loads
+---------------------------------
+We then widened the devices that switch at the start of hold (inv2n, inv3p and inv4n) and loaded sd, sb2 and sd2 harder. At three times the width with 20 fF the kicks were still 12 to 16 mV (switch bench, fast_hot, working deck). With 75 fF they were 5 to 6 mV, but cb rose 59 mV above vdd (1.9595 V), and with a larger bottom plate capacitor still 27 mV. The cause is keep, which drains the gate into sd. While sd falls slowly at first, that charge goes through drv_n into cb instead. With inv2n at four times the width and 55 fF on every node the switch bench read 1.916 V and the track-start bench 1.9098 V at fast_hot, but at fast_passives_high drv_n reached 1.9355 V from x to the gate at the start of hold. sd fell sooner, keep and drv_n pulled the gate, cb and ct down faster than x could follow, and x stood 0.37 V above ct. On the switch bench at fast_hot sd crossed mid-supply 0.40 ns after the sample edge, against 0.51 ns on the old chain and 0.44 ns on the chain as kept. These sizes were dropped.
+
+Larger capacitor on mid
+-----------------------
+55 fF in place of 20 fF on mid halved its kick at the start of track (24 to 12 mV), but it cost boost. At fast_hot the switch bench read the gate at 2.416 V against 2.486 V at mid-range and an on-resistance of 222.8 Ohm against 211.1 Ohm. x stays tied to the slower mid at the start of track while drv_p and drv_n conduct together. This was dropped, and mid_p at l=0.15 holds mid just as well without the cost.
+
+Other device changes in the chain
+---------------------------------
+Three single changes were tried on an earlier form of the chain below, with the short resistor of the next entry, and dropped (working decks at fast_hot). An lvt inv1n cut the kick on sb from 16 to 14 mV, but the gate was kicked 17 mV below vss at the start of track and chg_ct read 1.9171 V. An lvt inv2n at minimum width made sd later, and cb rose 37 mV above vdd (1.9369 V). An inv2p of 1.68 um raised the kick on sd to 19 mV (track-start bench 1.9187 V), which showed that the gate-drain charge of inv2p sets that kick. inv2p is now 0.42 um, and the kick on sd fell from 14 to 10 mV. On the chain as kept, an inv1n of 2 um in place of 4 um, or 20 fF on sb, moved the kick on sb by 1 mV only (1.9170 and 1.9173 V against 1.9180 V on the switch bench), so the slope of sin sets it. Both were dropped.
+
+Short resistor into inv1 raised the pedestal
+--------------------------------------------
+A sixth of the old resistor (L=1.65) with 90 fF on sin kept the edge of the switch bench's driver, but the whole circuit's sample line comes from a kit buffer, whose own output resistance then dominates the edge into inv1. With the chain below and inv2p at 0.84 um, the pedestal bench read 0.713 mV at fast_hot against 0.518 mV before (0.353, 0.590 and 0.866 mV at typical, slow_cold and slow_passives_low), while the device figures read 1.9161 V on the switch bench and 1.9139 V on the track-start bench at fast_hot. The same resistor change on the old chain read 0.697 mV at fast_hot on a working deck of the pedestal bench. A third of the old resistor (L=3.3) with 44 fF reads 0.588 mV and was kept.
+
+Kicks on the sample chain at fast_hot
+-------------------------------------
+At fast_hot the supply is 1.9 V, so every millivolt that a node of the sample chain is kicked above vdd or below vss counts against the 1.95 V of a 1.8 V device. The switch bench read 1.931 V there, set by sin, which cb lifts by 31 mV through mid_n at the start of track. The track-start bench read 1.9253 V, set by sd, which sb lifts by 25 mV through inv2 at the start of hold. sb, sb2, sd2 and mid were kicked by 13 to 24 mV. The resistor into inv1 is now a third as long with 44 fF on sin. sd carries 20 fF and sb2 and sd2 55 fF each, inv2n, inv3p and inv4n are two, three and three times wider so that the start of hold keeps its timing, inv2p is minimum width, mid_p is 0.15 um long, and the bottom plate capacitor is 130 fF. The switch bench now reads 1.918 V and the track-start bench 1.9096 V at fast_hot, and 1.9139 V and 1.9105 V at fast_passives_high, where they read 1.9375 V and 1.925 V before. What is left is 7 to 18 mV of kick spread over sb, sin, mid and sd, with the largest on sb from the switch bench's 0.1 ns sample edge. The pedestal bench reads 0.326, 0.522 and 0.588 mV at typical, slow_cold and fast_hot and 0.806 mV at slow_passives_low, against 0.384, 0.582, 0.518 and 0.927 mV before. The track-start, long-track and settle rows keep their figures within 0.004 mV, the boost after the long track is 4 to 8 mV lower (1.458 V at slow_cold), and the supply bench reads 396.38 uA at typical against 396.15 uA. None of the changes tried brought either figure to 1.90 V.

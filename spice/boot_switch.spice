@@ -3,28 +3,40 @@
 .subckt boot_switch vdd vss sample vout vhold
 
 * sample buffer chain
-* The resistor slows the sample edge into inv1. With a 0.1 ns edge the Miller kick lifted
-* sb 53 mV above vdd, which at fast_hot is beyond the 1.95 V of a 1.8 V device.
-xrin sample sin vss sky130_fd_pr__res_high_po_0p35 L=10
+* The resistor and its capacitor slow the sample edge into inv1, which otherwise kicks
+* sb above vdd. cb rises by the whole input at the start of track and couples into sin
+* through mid_n, so sin gets a low resistance and a large capacitor. A sixth of the old
+* resistance with 90 fF slowed the edge from the logic's buffer and raised the pedestal.
+xrin sample sin vss sky130_fd_pr__res_high_po_0p35 L=3.3
+xcsin sin vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 * inv1 is wide because the x kick capacitor hangs on sb
 xinv1n sb sin vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=2.58 ps=5.16
 xinv1p sb sin vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=5.16 ps=7.74
-* inv2 to inv4 are minimum size, so their own gate-drain charge kicks the next node less
-xinv2n sd sb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xinv2p sd sb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* inv2 to inv4 with loads
+* At fast_hot the supply is only 50 mV below the device limit, so sd, sb2 and sd2 carry
+* loads that are large against the gate-drain charge of their drivers. inv2n, inv3p and
+* inv4n switch at the start of hold and are wider, so sd still crosses mid-supply about
+* 0.45 ns after the sample edge. keep drains the gate into sd. An earlier sd pulls cb and
+* ct down before x can follow, and a later one lets drv_n lift cb above vdd.
+xinv2n sd sb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* inv2p is minimum width because its gate-drain charge sets most of the kick on sd
+xinv2p sd sb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcsd sd vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xinv3n sb2 sd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xinv3p sb2 sd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xinv4n sd2 sb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xinv3p sb2 sd vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.6 ps=5.6
+xcsb2 sb2 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xinv4n sd2 sb2 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 xinv4p sd2 sb2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xcsd2 sd2 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * bootstrap capacitor
 * 400 fF against about 40 fF on gate and ct keeps the boost near 0.9 vdd
 xcboot ct cb sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * bottom plate load
-* About 100 fF absorbs the gate charge that drv_n puts on cb at the start of hold, which
+* About 130 fF absorbs the gate charge that drv_n puts on cb at the start of hold, which
 * lifted cb above vdd, and keeps cb from being dragged around while the switch opens.
-xcbottom cb vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcbottom cb vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * x kick from sb
 * 55 fF against about 10 fF on x, so x is well clear of cb before the gate starts to fall
@@ -62,7 +74,9 @@ xx_hold x gate cb cb sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 p
 * x to cb in track, mid parked at vdd in hold
 xx_pass x vdd mid cb sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmid_n mid sin cb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmid_p mid sin vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* mid_p is short so that it holds mid at vdd against the sin edge. A larger cmid did
+* the same but drew boost, because x stays tied to mid at the start of track.
+xmid_p mid sin vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * 20 fF so that the sample edge does not kick mid above vdd
 xcmid mid vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 

@@ -197,7 +197,7 @@ The first try at the sample chain's kicks put 35 fF on sd, sb2 and sd2 and left 
 
 Slower edge into inv1
 ---------------------
-55 fF on sin behind the old 9 kOhm resistor removed the 31 mV kick on sin and brought the switch bench at fast_hot to 1.9215 V (working deck). sin then crossed mid-supply 0.34 ns later, the gate fell in 0.142 ns instead of 0.125 ns, and the bench's pedestal variation rose to 1.20 mV. Two 1.5 kOhm sections with 20 fF between them and 44 fF on sin cut the kick on sb from 18 to 13 mV, but they were slower as well (1.9219 V, with a pedestal variation of 0.65 mV). Both were dropped, because the pedestal depends on the shape of the sample edge.
+55 fF on sin behind the old 9 kOhm resistor removed the 31 mV kick on sin and brought the switch bench at fast_hot to 1.9215 V (working deck). sin then crossed mid-supply 0.34 ns later, the gate fell in 0.142 ns instead of 0.125 ns, and the bench's pedestal variation rose to 1.20 mV. Two 1.5 kOhm sections with 20 fF between them and 44 fF on sin cut the kick on sb from 18 to 13 mV, but they were slower as well (1.9219 V, with a pedestal variation of 0.65 mV). Both were dropped, because the pedestal depends on the shape of the sample edge. Later, on the chain as kept, a diode-connected NMOS from sin to sample was placed beside a 1.5 kOhm resistor and 300 fF, so that only the rising edge was slow. The kick on sb at the start of track fell to 6 mV, but near vss sin then fell slowly at the start of hold, x lifted sb 14 mV above vdd there, and the bench read 1.9138 V with a pedestal variation of 1.17 mV. With 130 fF and a 2 um device it read 1.9133 V and 0.68 mV against 1.918 V and 0.51 mV. Both were dropped.
 
 Wider drivers under heavier loads
 ---------------------------------

@@ -8,25 +8,14 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 import measure  # noqa: E402
 
-NAMES = ["v_re", "v_im", "i_re", "i_im"]
-
-
-def loop_gain(folder, kind):
-    voltage = measure.read_columns(os.path.join(folder, f"returns_{kind}_voltage.txt"), NAMES)
-    current = measure.read_columns(os.path.join(folder, f"returns_{kind}_current.txt"), NAMES)
-    if not np.allclose(voltage["x"], current["x"]):
-        raise ValueError("the two AC runs have different frequencies")
-    gain = measure.tian_loop_gain(
-        voltage["v_re"] + 1j * voltage["v_im"], voltage["i_re"] + 1j * voltage["i_im"],
-        current["v_re"] + 1j * current["v_im"], current["i_re"] + 1j * current["i_im"])
-    return voltage["x"], gain
-
 
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     margins = []
     for kind in ("p", "n"):
-        freq, gain = loop_gain(folder, kind)
+        freq, gain = measure.tian_loop_gain_files(
+            os.path.join(folder, f"returns_{kind}_voltage.txt"),
+            os.path.join(folder, f"returns_{kind}_current.txt"))
         margin = measure.phase_margin(freq, gain)
         margins.append(margin)
         print(f"phase_margin_{kind}_deg = {margin:.2f}")

@@ -141,7 +141,7 @@ The trim benches stop the transient at each decision of the search to read cmp a
 
 Trim drift over temperature
 ---------------------------
-The trim_drift bench searches at -40 C and reads the offset at 125 C, then the reverse. Without mismatch the offset moves by 0.20 mV. Over 20 samples at typical, 3 move by more than 1 mV (worst 1.35 mV). One of them was trimmed at code 30, where the units on the two gates nearly cancel, and still moved by 1.22 mV, so this is the untrimmed offset's own temperature change and not the trim's. The row stays open. On the circuit as it now stands CI reads 2 of 20 samples above 1 mV: 1.23 mV for sample 7, trimmed at code 27 at -40 C and at code 25 at 125 C, and 1.12 mV for sample 2 (codes 25 and 23). Without mismatch the bench alone now reads 0.148 mV.
+The trim_drift bench searches at -40 C and reads the offset at 125 C, then the reverse. Without mismatch the offset moves by 0.20 mV. Over 20 samples at typical, 3 move by more than 1 mV (worst 1.35 mV). One of them was trimmed at code 30, where the units on the two gates nearly cancel, and still moved by 1.22 mV, so this is the untrimmed offset's own temperature change and not the trim's. The row stays open. On the circuit as it now stands CI reads 2 of 20 samples above 1 mV: 1.23 mV for sample 7, trimmed at code 27 at -40 C and at code 25 at 125 C, and 1.12 mV for sample 2 (codes 25 and 23). Without mismatch the bench alone now reads 0.148 mV. The changes to the return regulator and the trim reference drew the mismatch samples anew, and CI now reads 1.41 mV for sample 7 (codes 31 and 29) and 1.04 mV for sample 9 (codes 35 and 34), and 0.147 mV without mismatch.
 
 The offset_terms bench, run alone at -40 C and 125 C on the same 20 samples, shows where the drift comes from. The untrimmed offset moves by 0.46 mV on average with a spread of 0.42 mV, and the trimmed drift follows it closely (correlation 0.98). What the DAC adds at the trimmed code is 0.007 mV a code away from code 33, at most 0.2 mV. In the bench's sigma budget of the untrimmed offset, the level-shift resistors' term changes most with temperature, from 0.84 to 0.63 mV sigma, because the shift voltage I_N R_LS falls by a quarter from -40 C to 125 C. The gate sources (1.26 to 1.14 mV), the sink resistors (0.42 to 0.51 mV) and the source resistors (0.14 to 0.20 mV) follow. A trim whose step followed any one of these would leave the others, and the step is held flat for the trim_step and trim_range rows. The levers left are the areas of R_LS and of the degeneration resistors, or a shift current set through a replica res_high_po so that I_N R_LS holds over temperature. Both change the drawn core and the adapter's bias, and neither has been tried.
 
@@ -217,7 +217,7 @@ The DAC keeps the narrow pair, the 6 um tail and the wide low-Vt driver. The ben
 
 Follower margin at the crossings with the switch on
 ---------------------------------------------------
-With the switch really on, the loop bench read 55.23 deg in track at mid-range at ss, -40 C, 1.7 V with the passives low (slow_passives_low), the corner with the smallest Cc and Rz, and 56.65 deg at ff, 125 C, 1.7 V (fast_hot_low). That meets the row by a quarter of a degree, so Cc and Rz were set again on the loop bench at slow_passives_low (track, mid-range, without mismatch) and the settle bench at slow_cold. Cc at 20 um on 16 um of Rz read 58.09 deg, Cc at 19 um on 19 um of Rz 56.79 deg, Cc at 21 um on 16 um of Rz 60.67 deg (settle 0.351 and 0.346 mV at slow_cold, edges 1 and -1), and Cc at 20 um on 18 um of Rz 59.18 deg (settle 0.318 and 0.410 mV). We kept 20 um on 18 um, the smaller capacitor of the two that clear the crossing by 4 deg. Over the three corners and the five crossings its worst margin in track is now 59.18 deg (slow_passives_low), then 60.38 deg (fast_hot_low) and 61.56 deg (fast_cold), and the settle bench reads 0.004 and 0.060 mV at typical and 0.018 and 0.032 mV at fast_hot. The planted Miller fault now halves the 20 um side.
+With the switch really on, the loop bench read 55.23 deg in track at mid-range at ss, -40 C, 1.7 V with the passives low (slow_passives_low), the corner with the smallest Cc and Rz, and 56.65 deg at ff, 125 C, 1.7 V (fast_hot_low). That meets the row by a quarter of a degree, so Cc and Rz were set again on the loop bench at slow_passives_low (track, mid-range, without mismatch) and the settle bench at slow_cold. Cc at 20 um on 16 um of Rz read 58.09 deg, Cc at 19 um on 19 um of Rz 56.79 deg, Cc at 21 um on 16 um of Rz 60.67 deg (settle 0.351 and 0.346 mV at slow_cold, edges 1 and -1), and Cc at 20 um on 18 um of Rz 59.18 deg (settle 0.318 and 0.410 mV). We kept 20 um on 18 um, the smaller capacitor of the two that clear the crossing by 4 deg. Over the three corners and the five crossings its worst margin in track is now 59.18 deg (slow_passives_low), then 60.38 deg (fast_hot_low) and 61.56 deg (fast_cold), and the settle bench reads 0.004 and 0.060 mV at typical and 0.018 and 0.032 mV at fast_hot. The planted Miller fault now halves the 20 um side. On these values CI's settling_mismatch row reads 0.092 to 0.769 mV over its 10 samples at slow_cold (commit a8307d8), and ``make compensation_spread`` at most 0.483 mV with Cc and Rz 15 % off.
 
 Loads on the sample chain at its old drive
 ------------------------------------------

@@ -66,9 +66,9 @@ Checks against the transistors
 
 In its run at each corner the model bench samples a 1.4 V peak-to-peak tone in bin 501 of 1024 at 1 MS/s (489.26 kHz) on two copies of the model, with and without noise, and prints ``sndr_db`` and ``sndr_clean_db``. The held value is read 1 ns before the next track, as the ADC sees it last. In its runs at edge 1 and -1 it also runs the settle bench's 1.4 V step on the transistors (input core extracted) and the same step on the model, and prints the settled error 250 ns after the step against the value 2 us after it for both, with their difference as ``settle_difference_mv``.
 
-The model carries two poles and slewing, and no more. At slow_cold the transistors still hold 0.29 mV (rising) and 0.45 mV (falling) at 250 ns, a large-signal tail that decays to 0.01 mV by 400 ns, while a 20 mV step on the same circuit holds 0.02 mV equivalent at 250 ns. The model's error there is below 1 uV, so this tail is all of the difference, and the match row holds it to 0.5 mV.
+The model carries two poles and slewing, and no more. At slow_cold the transistors still hold 0.31 mV (rising) and 0.43 mV (falling) at 250 ns (CI run of commit a8307d8), a large-signal tail that decays to 0.01 mV by 400 ns, while a 20 mV step on the same circuit holds 0.02 mV equivalent at 250 ns. The model's error there is below 1 uV, so this tail is all of the difference, and the match row holds it to 0.5 mV.
 
-Before 250 ns the model is a guide only. On the falling step at slow_cold the transistors stand 978, 500, 55, -2 and 9 mV from their final value at 25, 50, 75, 90 and 125 ns, and the model 1022, 496, 43, -22 and -0.3 mV (model bench parameters of the CI run at slow_cold, against the settle bench's waveform in that run). The model slews at the same rate, undershoots by about 20 mV near 90 ns where the transistors come off slewing more gently, and lacks the adapter's 9 mV bump near 125 ns. From 200 ns the two agree within 1.6 mV. A slip that adds a slow linear tail, such as both Cb at the first plan's 1 pF, parts the model from the transistors and is caught by the same row (planted fault cb_plan_model).
+Before 250 ns the model is a guide only. On the falling step at slow_cold the transistors stand 978, 500, 55, -2 and 9 mV from their final value at 25, 50, 75, 90 and 125 ns, and the model 1022, 496, 43, -22 and -0.3 mV (model bench parameters of an earlier CI run at slow_cold, with Cc at 19 um, against the settle bench's waveform in that run). The model slews at the same rate, undershoots by about 20 mV near 90 ns where the transistors come off slewing more gently, and lacks the adapter's 9 mV bump near 125 ns. From 200 ns the two agree within 1.6 mV. A slip that adds a slow linear tail, such as both Cb at the first plan's 1 pF, parts the model from the transistors and is caught by the same row (planted fault cb_plan_model).
 
 Long records
 ------------

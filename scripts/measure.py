@@ -105,6 +105,25 @@ def tian_loop_gain(v1, i1, v2, i2):
     return ratio / (1.0 - ratio)
 
 
+TIAN_COLUMNS = ["v_re", "v_im", "i_re", "i_im"]
+
+
+def tian_loop_gain_files(voltage_path, current_path):
+    """Frequencies and loop gain from the wrdata files of Tian's two AC runs.
+
+    Each file holds v_re v_im i_re i_im at the probe, the first from the run with
+    the voltage source at 1 V and the second from the run with the current source at 1 A.
+    """
+    voltage = read_columns(voltage_path, TIAN_COLUMNS)
+    current = read_columns(current_path, TIAN_COLUMNS)
+    if len(voltage["x"]) != len(current["x"]) or not np.allclose(voltage["x"], current["x"]):
+        raise ValueError("the two AC runs have different frequencies")
+    gain = tian_loop_gain(
+        voltage["v_re"] + 1j * voltage["v_im"], voltage["i_re"] + 1j * voltage["i_im"],
+        current["v_re"] + 1j * current["v_im"], current["i_re"] + 1j * current["i_im"])
+    return voltage["x"], gain
+
+
 def _unity_crossing_point(freq, loop_gain):
     """Index k and share in [k, k+1] where |T| first falls through 1, on log scales."""
     freq = _vector(freq, "freq")

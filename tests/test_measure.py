@@ -107,6 +107,36 @@ def test_tian_loop_gain_rejects():
         measure.tian_loop_gain([np.nan], [1j], [1j], [1j])
 
 
+def write_tian(path, freq, v, i):
+    lines = [f"{f:.9e} {a.real:.12e} {f:.9e} {a.imag:.12e} {f:.9e} {b.real:.12e} {f:.9e} {b.imag:.12e}"
+             for f, a, b in zip(freq, v, i)]
+    return write(path, "\n".join(lines) + "\n")
+
+
+def test_tian_loop_gain_files(tmp_path):
+    freq = np.logspace(1, 8, 30)
+    ((v1, i1), (v2, i2)), expected = tian_runs(freq)
+    first = write_tian(tmp_path / "voltage.txt", freq, v1, i1)
+    second = write_tian(tmp_path / "current.txt", freq, v2, i2)
+    read_freq, gain = measure.tian_loop_gain_files(first, second)
+    np.testing.assert_allclose(read_freq, freq, rtol=1e-8)
+    np.testing.assert_allclose(gain, expected, rtol=1e-6)
+    swapped = measure.tian_loop_gain_files(second, first)[1]
+    assert not np.allclose(swapped, expected, rtol=0.1)
+
+
+def test_tian_loop_gain_files_rejects(tmp_path):
+    freq = np.logspace(1, 8, 30)
+    ((v1, i1), (v2, i2)), _ = tian_runs(freq)
+    first = write_tian(tmp_path / "voltage.txt", freq, v1, i1)
+    shifted = write_tian(tmp_path / "shifted.txt", freq * 1.1, v2, i2)
+    short = write_tian(tmp_path / "short.txt", freq[:-1], v2[:-1], i2[:-1])
+    garbled = write(tmp_path / "garbled.txt", "1.0 2.0 1.0\n")
+    for other in (shifted, short, garbled, tmp_path / "absent.txt"):
+        with pytest.raises((ValueError, OSError)):
+            measure.tian_loop_gain_files(first, other)
+
+
 # phase_margin
 
 def two_pole(freq, dc=1000.0, first=1e3, second=1e6):

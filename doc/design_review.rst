@@ -425,10 +425,10 @@ With every binding row met at the three corners, the whole circuit was read as n
      - fix or reason for none
      - run and figure
    * - G1
-     - The search nulls vout against vmid, and the switch then adds its pedestal (-1.96 to -3.77 mV at the corners), so the held offset that the ADC converts is about -1.2 to -4.6 mV after the trim.
+     - The search nulls vout against vmid, and the switch then adds its pedestal, so the held value that the ADC converts carries the pedestal's mean after the trim (about -1.2 to -4.6 mV in the review's reading).
      - breaks the offset that the ADC sees
      - Not fixed yet. The held offset needs a search that includes the pedestal or a switch that cancels its mean, and a row of its own (held offset after a hold at mid-supply, with mismatch). It is the next work on the offset, together with G2 and the trim drift.
-     - pedestal bench prints each level's pedestal (ped_0 to ped_8); no held-offset row yet
+     - pedestal bench prints each level's pedestal: -1.96 to -3.92 mV over the range and the corners; no held-offset row yet
    * - G2
      - The returns leave about 1 uA sigma on inp, and the cal path builds 1 kOhm into the search, so the trim is right only for a 1 kOhm source.
      - the trim holds for one source resistance

@@ -159,15 +159,15 @@ The spectrum is the model's record at typical, 1024 samples of a 1.4 V p-p tone 
 
 ### Model records
 
-Records too long for the transistors run on the model from the parameter file of the model bench at typical (`tests/cases/buttrack_typical.params`), with the make targets named below, on 25 December 2026.
+Records too long for the transistors run on the model from the parameter file of the model bench at typical (`tests/cases/buttrack_typical.params`, copied from the CI sign-off run of commit a8307d8), with the make targets named below, on 25 December 2026.
 
 | record | make target | result |
 |---|---|---|
-| spectrum, 8192 samples, tone in bin 4009 (489.4 kHz) | `make model_spectrum` | SNDR 58.28 dB with noise, 79.33 dB without |
-| transfer curve, 1501 levels from 0.1 to 1.7 V, held value less input | `make model_transfer` | -3.311 to -2.674 mV (mostly the pedestal), 0.267 mV p-p after the best-fit line |
-| trim search over 81 untrimmed offsets, -20 to 20 mV in 0.5 mV steps | `make model_trim_sweep` | 64 end inside the code range and 17 at the end codes (8 at 0, 9 at 63). 53 of the 64 land within half a step (0.259 mV) and 11 do not, the worst at -0.348 mV |
+| spectrum, 8192 samples, tone in bin 4009 (489.4 kHz) | `make model_spectrum` | SNDR 58.33 dB with noise, 79.22 dB without |
+| transfer curve, 1501 levels from 0.1 to 1.7 V, held value less input | `make model_transfer` | -3.334 to -2.778 mV (mostly the pedestal), 0.270 mV p-p after the best-fit line |
+| trim search over 81 untrimmed offsets, -20 to 20 mV in 0.5 mV steps | `make model_trim_sweep` | 64 end inside the code range and 17 at the end codes (8 at 0, 9 at 63). 52 of the 64 land within half a step (0.259 mV) and 12 do not, the worst at -0.358 mV |
 
-The 11 searches that miss half a step all land low, between -0.26 and -0.35 mV. The nand that reads vout switches at 0.757 V, 143 mV below mid-supply, and in 40 compare cycles at 2 MHz vout moves that far only when the offset in cal is below about -0.09 mV. The search therefore keeps a bit only beyond that dead zone, and its trimmed offset lies between half a step plus 0.09 mV below the null and half a step less 0.09 mV above it. The offset after trim row (within 1 mV with mismatch) holds that.
+The 12 searches that miss half a step all land low, between -0.26 and -0.36 mV. The nand that reads vout switches at 0.757 V, 143 mV below mid-supply, and in 40 compare cycles at 2 MHz vout moves that far only when the offset in cal is below about -0.09 mV. The search therefore keeps a bit only beyond that dead zone, and its trimmed offset lies between half a step plus 0.09 mV below the null and half a step less 0.09 mV above it. The offset after trim row (within 1 mV with mismatch) holds that.
 
 ## Supply current
 

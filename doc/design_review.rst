@@ -410,6 +410,36 @@ Each block changed since the review of the first circuit was read once more as a
      - In cal the mid-supply divider sits 24 to 51 mV above VDD/2 (0.874 to 0.901 V), because about 0.6 uA of the returns' net current from the two inputs flows into its 86 kOhm. In normal use at VDD/2 the input's transmission gate is only weakly on (NMOS 0.04 V and PMOS 0.12 V of overdrive), so its resistance adds to the source's. The cal path has the same gate and its own 1 kOhm, so the search sees the same drop.
      - The search trims at a common mode up to 51 mV above the one at which offset_trimmed is read. offset_trimmed (-0.80 to 0.45 mV at slow_cold) and offset_cm (0.032 mV after the line at slow_cold) show that this costs nothing measurable.
 
+Operating points after the loop changes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The four blocks changed by the review after the model landed (below) were read the same way, from copies of the run folders of the CI run of commit 44d07a3, which gave the same figures as that of a8307d8. The decks add saved nodes and ngspice's ``show`` of each device at the end of the transient. They run without mismatch on the schematics with the input core extracted, without the spiceinit that signoff writes, and are not kept in the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 20 38 30
+
+   * - block
+     - deck and corner
+     - what the run shows
+     - finding
+   * - gain_stage (Cc 20 um, Rz 18 um)
+     - settle, slow_cold, falling step, output at 0.15 V
+     - vhold is 0.726 V at 50 ns, 1.1 mV below its final value at 100 ns, 4.6 mV above it at 150 ns (the adapter's recovery), 1.5 mV at 200 ns and 0.43 mV at 250 ns. o1 stays at or above 0.687 V, sum_n at or above 0.149 V and sum_p at or above 0.230 V, and nd stays below 11 mV, so the o1 clamp does not act on a falling step. At the end the output device xcs has 0.150 V across it against a VDSAT of 0.061 V, the fold sinks 0.132 V against 0.072 V, and xcn 0.083 V against 0.070 V.
+     - xcn is still the tightest device of the stage, as before the change. The larger Cc lowers the falling slew rate at slow_cold from 21.2 to 19.6 V/us (model bench, the earlier and this CI run), and the error at 250 ns is still set by the adapter's recovery, not by the second stage.
+   * - input_bias (PMOS regulator with its series resistor)
+     - recovery, slow_cold, VDD to 0.1 V
+     - While the input sits at VDD the regulator's output regp stands at 0.823 V, its stop. After the step it falls to 0.223 V at 15.39 us, 14 mV past its final 0.237 V, and settles without ringing, while vhold is within 0.78 mV of its final value at 250 ns (0.76 mV on the CI run, which uses signoff's spiceinit). At 0.1 V the mirror cascode xpmk has 0.082 V against a VDSAT of 0.036 V, the fold load xplf 0.140 V against 0.066 V, and the tail xpt 0.62 V.
+     - The series resistor adds no ringing to the large step. Recovery from VDD stays the thinnest margin of the returns (0.76 mV against 1 mV), set by the regulator's output slewing 0.6 V inside its loop.
+   * - trim_dac (reference amplifier and driver)
+     - settle, slow_cold, supply ramp to 14 us
+     - The reference loop holds r within 2 mV of VBE from 6.2 us, after r has overshot VBE by 65 mV at 6.5 us, and within 0.65 mV at 14 us. The tail xot carries 0.25 uA with 0.158 V across it against a VDSAT of 0.272 V, the pair 0.82 to 0.90 V, the mirror 0.64 to 0.73 V, and the lvt driver xq 0.38 V. The unit line vbu still stands at 1.60 V at 14 us, as before (finding M5).
+     - The tail is in triode at slow_cold, as it was with the 2 um tail. VBE (0.82 V) plus the pair's VSG (0.72 V) leaves 0.16 V of the 1.7 V supply, and every vbp copy has the same overdrive, so a longer or wider tail cannot help. The loop still holds r on VBE, its margin there is 68.2 deg and the step 0.5149 mV. The reference's supply rejection was not simulated.
+   * - boot_switch (loads on the sample chain)
+     - track_start, fast_hot, rising, 1.9 V
+     - Around the last hold before the move and the track after it, sin, sb, sd, sb2, sd2 and mid rise at most 7 to 9.5 mV above vdd and fall at most 5 mV below vss. cb stays at or below vdd. The gate stands 1.500 V above vout through the track with no decay. When the switch closes onto the held 0.25 V, vout dips from 1.650 V to 0.755 V, and 250 ns into the track vhold is within 0.025 mV of its settled value (row track_start).
+     - sb, at 9.5 mV above vdd at the hold edge, sets the 1.91 V of track_start_device_voltage. What is left of the kick follows the slope of sin, and slowing it raised the pedestal (Design failures, Slower edge into inv1).
+
 Review after the model landed
 -----------------------------
 

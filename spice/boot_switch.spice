@@ -5,8 +5,8 @@
 * sample buffer chain
 * The resistor and its capacitor slow the sample edge into inv1, which otherwise kicks
 * sb above vdd. cb rises by the whole input at the start of track and couples into sin
-* through mid_n, so sin gets a low resistance and a large capacitor. A sixth of the old
-* resistance with 90 fF slowed the edge from the logic's buffer and raised the pedestal.
+* through mid_n, so sin gets a low resistance and a large capacitor. Much less resistance
+* lets the logic's own buffer set the edge, which slows it and raises the pedestal.
 xrin sample sin vss sky130_fd_pr__res_high_po_0p35 L=3.3
 xcsin sin vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 * inv1 is wide because the x kick capacitor hangs on sb

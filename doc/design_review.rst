@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture (buttrack architecture) was reviewed before any circuit was drawn, and a second reading of it against the specification added four more cases. Each row below gives the failing case, its severity, the fix in the circuit or logic, the run that covers it, and that run's figure at the typical corner, or the reason the case is still open. Figures are transistor simulations of the whole circuit with the input core extracted from its drawn layout and the other blocks as schematics with estimated wire loads (the switch and startup benches simulate the sampling switch and the reference alone, as schematics), from CI's ``signoff run signoff/buttrack.toml`` on a clean clone of main at commit a8307d8 (25 December 2026, SIGNOFF OPEN, 33 of 34 rows met) unless another bench is named (``make BENCH CORNER=...`` runs it alone). Figures of the model bench are the real-number model's, with parameters from that bench's transistor runs at the same corner, and those of the logic and flow benches are Icarus and the routed logic.
+The architecture (buttrack architecture) was reviewed before any circuit was drawn, and a second reading of it against the specification added four more cases. Each row below gives the failing case, its severity, the fix in the circuit or logic, the run that covers it, and that run's figure at the typical corner, or the reason the case is still open. Figures are transistor simulations of the whole circuit with the input core extracted from its drawn layout and the other blocks as schematics with estimated wire loads (the switch and startup benches simulate the sampling switch and the reference alone, as schematics), from CI's ``signoff run signoff/buttrack.toml`` on a clean clone of main at commit a8307d8 (25 December 2026, SIGNOFF OPEN, 33 of 34 rows met, repeated with the same figure in every row by the run of commit f01e1cd) unless another bench is named (``make BENCH CORNER=...`` runs it alone). Figures of the model bench are the real-number model's, with parameters from that bench's transistor runs at the same corner, and those of the logic and flow benches are Icarus and the routed logic.
 
 First review
 ------------

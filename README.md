@@ -27,7 +27,7 @@ The circuits are SPICE subcircuits in `spice/`, one block a file, and `spice/but
 
 ## Results
 
-Every figure below comes from CI's `signoff run signoff/buttrack.toml` on a clean clone of main at commit a8307d8 (25 December 2026: SIGNOFF OPEN, 33 of 34 rows met, the one failure on the pending list). The source column says what was simulated. In the whole circuit the input core is extracted from its drawn layout (`layout/input_core.tcl`, 1393 fF of wiring) and the other blocks are schematics with estimated wire loads. The startup and switch benches simulate the reference and the sampling switch alone, as schematics. Corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, -40 C, res and cap high) and fast_hot (ff, 1.9 V, 125 C, res and cap low). Mismatch rows draw 20 samples a corner (30 at typical for the stretch row, 10 at slow_cold for settling_mismatch). Rows that are not met, and parts that are not built, stand in `signoff/pending` with their reasons. `doc/crossings.rst` gives every loop, the pedestal and the track start at the five crossings of the specified ranges.
+Every figure below comes from CI's `signoff run signoff/buttrack.toml` on a clean clone of main at commit a8307d8 (25 December 2026: SIGNOFF OPEN, 33 of 34 rows met, the one failure on the pending list). The last CI run of the same day, on a clean clone of commit f01e1cd, gave the same figure in every row and every planted fault. The source column says what was simulated. In the whole circuit the input core is extracted from its drawn layout (`layout/input_core.tcl`, 1393 fF of wiring) and the other blocks are schematics with estimated wire loads. The startup and switch benches simulate the reference and the sampling switch alone, as schematics. Corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, -40 C, res and cap high) and fast_hot (ff, 1.9 V, 125 C, res and cap low). Mismatch rows draw 20 samples a corner (30 at typical for the stretch row, 10 at slow_cold for settling_mismatch). Rows that are not met, and parts that are not built, stand in `signoff/pending` with their reasons. `doc/crossings.rst` gives every loop, the pedestal and the track start at the five crossings of the specified ranges.
 
 | row | limit | typical | worst over the corners | run | source | status |
 |---|---|---|---|---|---|---|

@@ -41,7 +41,7 @@ start is captured on its own rising edge, so a pulse of any width is served, eve
 
 ## Results
 
-Every figure below comes from CI's sign-off run of 25 December 2026 on a clean clone of main at commit a8307d8 (SIGNOFF OPEN, 33 of 34 rows met, the one miss on the pending list), unless the row says otherwise, and so do the curves. The corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.9 V, 125 C, resistors and capacitors low). For rows with several cases (edges, levels, ramps) each corner's column gives its worst case. Mismatch rows give the spread over their samples. The source column says what was simulated. In the whole circuit the input core is extracted from its drawn layout (1393 fF of wiring) and the other blocks are schematics with estimated wire loads. The startup and switch benches simulate the reference and the sampling switch alone, as schematics. A row that is not met, or a part that is not built yet, stands on the project's pending list with its reason.
+Every figure below comes from CI's sign-off run of 25 December 2026 on a clean clone of main at commit a8307d8 (SIGNOFF OPEN, 33 of 34 rows met, the one miss on the pending list), unless the row says otherwise, and so do the curves. The last CI run of the same day, on commit f01e1cd, gave the same figure in every row. The corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.9 V, 125 C, resistors and capacitors low). For rows with several cases (edges, levels, ramps) each corner's column gives its worst case. Mismatch rows give the spread over their samples. The source column says what was simulated. In the whole circuit the input core is extracted from its drawn layout (1393 fF of wiring) and the other blocks are schematics with estimated wire loads. The startup and switch benches simulate the reference and the sampling switch alone, as schematics. A row that is not met, or a part that is not built yet, stands on the project's pending list with its reason.
 
 ### Rows of the specification
 

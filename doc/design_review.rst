@@ -21,7 +21,7 @@ First review
      - breaks offset_cm, settling and function
      - The adapter is a common-mode loop that senses the gates and holds them near vc.
      - offset_cm at every corner, settle at slow_cold, tail VSD from the adapter bench
-     - tail keeps 0.40 V at slow_cold at the top of the range; offset_cm 0.18 to 0.88 mV (20 samples); settle 0.43 mV at slow_cold
+     - tail keeps 0.40 V at slow_cold at the top of the range; offset_cm 0.18 to 1.47 mV over 20 samples a corner (1.47 mV at slow_cold); settle 0.43 mV at slow_cold
    * - R2
      - The level-shift sinks were missing from the mismatch budget.
      - breaks offset_cm and offset_trimmed
@@ -51,7 +51,7 @@ First review
      - hook of up to 1.3 mV in offset_cm
      - Returns injected on the core side of every switch, unit devices under their own cascodes, with a replica unit held at inp's voltage by a regulator.
      - offset_cm and offset_cm_corners, recovery bench
-     - offset_cm 0.18 to 0.88 mV over 20 samples; without mismatch 0.031 mV at slow_cold and 0.149 mV at fast_hot (offset_cm_corners); recovery 0.042 and 0.144 mV
+     - offset_cm 0.18 to 1.47 mV over 20 samples a corner (1.47 mV at slow_cold); without mismatch 0.034 mV at slow_cold and 0.166 mV at fast_hot (offset_cm_corners); recovery 0.042 and 0.144 mV
    * - R7
      - Power-up and the end of the search leave random or unsettled state.
      - wrong first sample, ready with no search
@@ -87,7 +87,7 @@ First review
      - hooks of 0.3 to 0.8 mV at the ends of offset_cm
      - Fold sources of four times the area and repeated return units; the replica and its regulator see the same mismatch budget as the row.
      - offset_cm with 20 samples at both ends
-     - 0.18 to 0.88 mV over the row's 20 samples (offset_cm, met)
+     - 0.18 to 1.47 mV over 20 samples a corner (1.47 mV at slow_cold) (offset_cm, met); 2.12 mV, 1 of 62 samples at fast_hot above 2 mV (offset_cm_fast_hot, pending, finding N1)
 
 Second review
 -------------
@@ -171,13 +171,13 @@ The first whole circuit was reviewed as a netlist and as waveforms at the three 
      - breaks offset_cm at fast_hot
      - Cascoded, degenerated fold load and an output stage wide enough to stay near saturation 0.1 V from a rail. A row of our own, offset_cm_corners, judges offset_cm at slow_cold and fast_hot without mismatch.
      - loop bench (DC gain at both ends), offset_cm bench
-     - DC gain at 0.1 V and VDD-0.1 V with the switch on: 59.2 and 57.0 dB at fast_hot, 77.9 and 74.5 dB at slow_cold (82.3 and 80.5 dB at mid-range); offset_cm_corners 0.149 mV at fast_hot and 0.031 mV at slow_cold
+     - DC gain at 0.1 V and VDD-0.1 V with the switch on: 59.2 and 57.0 dB at fast_hot, 77.9 and 74.5 dB at slow_cold (82.3 and 80.5 dB at mid-range); offset_cm_corners 0.166 mV at fast_hot and 0.034 mV at slow_cold
    * - F6
      - Cascoded mirror returns leave saturation at the ends of the range, and regulated returns could wind up at a rail.
      - breaks offset_cm; slow recovery from a rail
      - Regulated returns from unit devices, with a clamped replica and stopped regulator outputs. The returns bench measures each regulator's loop (row return_margin), and the recovery bench steps from a rail through 1 kOhm (row recovery).
      - offset_cm with 20 samples, returns and recovery benches at every corner
-     - return_margin 62.8 deg worst (fast_hot, mid-range); recovery 0.76 mV worst (slow_cold, VDD to 0.1 V) and 0.47 mV from 0 V to VDD-0.1 V; offset_cm 0.18 to 0.88 mV over 20 samples
+     - return_margin 62.8 deg worst (fast_hot, mid-range); recovery 0.76 mV worst (slow_cold, VDD to 0.1 V) and 0.47 mV from 0 V to VDD-0.1 V; offset_cm 0.18 to 1.47 mV over 20 samples a corner (1.47 mV at slow_cold)
    * - F7
      - A booster device sees 2.07 V, the pedestal varies by 1.67 mV at fast_hot, and the boost decays in a long track at the top of the range.
      - device rating, breaks pedestal and the held value
@@ -221,7 +221,7 @@ The architecture as built (buttrack architecture as built) was given, with the s
      - Each return's replica is limited at 0.8 VDD or 0.2 VDD, where the return runs out of headroom, so a loss of a few percent of the 44 uA return near a rail leaves an error that the line does not remove.
      - breaks offset_cm
      - offset_cm with 20 samples, offset_cm_corners
-     - Not seen as an error: offset_cm reads 0.18 to 0.88 mV over 20 samples at typical (limit 2 mV), and offset_cm_corners 0.149 mV at fast_hot and 0.031 mV at slow_cold, so the loss at the replicas' limits stays inside the line's residual.
+     - Without mismatch offset_cm_corners reads 0.166 mV at fast_hot and 0.034 mV at slow_cold. With mismatch the loss does show at fast_hot (finding N1).
    * - V2
      - At VDD-0.1 V and 1.9 V the level-shift sinks carry about 44 uA with their drains near vc.
      - erodes a margin
@@ -352,7 +352,7 @@ The model (Real-number model, in the project's documents) was read against the t
    * - M1
      - The trim DAC's reference takes 60 to 90 us from a supply ramp to reach its full current (1.8 pF on its loop, cells of 0.23 uA), while the 64-cycle hold-off ended 33 us after the ramp at 2 MHz. The first decision, at the major carry, was taken with the DAC at a fraction of its current, so it could be off by about 0.3 mV. The trim bench starts from a DC operating point and never showed it, and the review's case V4 had found no sign of it on the system bench.
      - erodes offset_trimmed in the real sequence
-     - The hold-off is 192 cycles (96 us at 2 MHz), and the trim, trim_drift and system benches follow it. The offset_cm staircase also waited too little and now starts at 110 us (Design failures, Trim reference slower than the hold-off, and Offset staircase during the trim reference's rise).
+     - The hold-off is 192 cycles (96 us at 2 MHz), and the trim, trim_drift and system benches follow it. The offset_cm bench now starts from the operating point, where the trim reference already has its current (Design failures, Trim reference slower than the hold-off, and Offset staircase from the operating point).
      - model bench's block run from a supply ramp, reading from 110 us; system bench ready at 244.25 us, code 30, 0.177 mV at typical
    * - M2
      - The model carries two poles and slewing. At slow_cold the transistors hold a large-signal tail of 0.31 mV (rising) and 0.43 mV (falling) 250 ns after the 1.4 V step, which decays to 0.01 mV by 400 ns, while a 20 mV step holds only 0.02 mV equivalent at 250 ns.
@@ -408,7 +408,7 @@ Each block changed since the review of the first circuit was read once more as a
    * - cal_mux
      - trim, slow_cold
      - In cal the mid-supply divider sits 24 to 51 mV above VDD/2 (0.874 to 0.901 V), because about 0.6 uA of the returns' net current from the two inputs flows into its 86 kOhm. In normal use at VDD/2 the input's transmission gate is only weakly on (NMOS 0.04 V and PMOS 0.12 V of overdrive), so its resistance adds to the source's. The cal path has the same gate and its own 1 kOhm, so the search sees the same drop.
-     - The search trims at a common mode up to 51 mV above the one at which offset_trimmed is read. offset_trimmed (-0.80 to 0.45 mV at slow_cold) and offset_cm (0.032 mV after the line at slow_cold) show that this costs nothing measurable.
+     - The search trims at a common mode up to 51 mV above the one at which offset_trimmed is read. offset_trimmed (-0.80 to 0.45 mV at slow_cold) and offset_cm (0.034 mV after the line at slow_cold without mismatch) show that this costs nothing measurable.
 
 Operating points after the loop changes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -486,3 +486,21 @@ With every binding row met at the three corners, the whole circuit was read as n
      - long_track bench at 20 us: boost 1.46 V at slow_cold
 
 Two cases that the review checked and found in order now have benches of their own. The track-start bench moves the input by 1.4 V in the middle of a hold at 1 MS/s and reads the error 250 ns into the next track (own row track_start, 0.072 mV worst at slow_cold) and the largest voltage across the switch's 1.8 V devices around that track (own row track_start_device_voltage, 1.91 V at fast_hot). The supply bench now starts from the operating point, where the trim DAC's unit line already has its final current, and averages whole 1 MS/s cycles once the line, the boost and vhold repeat from cycle to cycle. It fails if they do not. It reads 395.6 uA at typical. On the circuit before the compensation changes of G3 it read 396.15 uA, the same as a run from a supply ramp between 100 and 110 us, while that run read 395.68 uA at 16 to 20 us, where the old bench read it.
+
+Findings after the crossings review
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 12 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - run and figure
+   * - N1
+     - With mismatch at fast_hot the PMOS returns, in triode at the top, turn regulator and replica mismatch into input current.
+     - breaks offset_cm
+     - Not fixed, three attempts (Design failures, Input current at the top of the range under mismatch).
+     - offset_cm_fast_hot, 62 samples: 2.12 mV, pending

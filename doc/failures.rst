@@ -185,7 +185,7 @@ The model bench's first block run read the offset at codes 0 and 63 at 48 and 50
 
 Offset staircase during the trim reference's rise
 -------------------------------------------------
-The offset_cm bench stepped its 17 levels from 14 to 48 us after the supply ramp, while the trim reference was still coming up, so the offset at code 32 drifted during the staircase, mostly at the top of the range. The staircase now starts at 110 us. Without mismatch the residual after the line reads 0.031, 0.032 and 0.148 mV at typical, slow_cold and fast_hot (offset_cm bench run alone), against 0.026 and 0.199 mV at slow_cold and fast_hot before.
+The offset_cm bench stepped its 17 levels from 14 to 48 us after the supply ramp, while the trim reference was still coming up, so the offset at code 32 drifted during the staircase, mostly at the top of the range. The staircase then started at 110 us (it now starts from the operating point, see Offset staircase from the operating point). Without mismatch the residual after the line reads 0.031, 0.032 and 0.148 mV at typical, slow_cold and fast_hot (offset_cm bench run alone), against 0.026 and 0.199 mV at slow_cold and fast_hot before.
 
 Comparator threshold swept on the whole circuit
 -----------------------------------------------
@@ -246,3 +246,21 @@ A sixth of the old resistor (L=1.65) with 90 fF on sin kept the edge of the swit
 Kicks on the sample chain at fast_hot
 -------------------------------------
 At fast_hot the supply is 1.9 V, so every millivolt that a node of the sample chain is kicked above vdd or below vss counts against the 1.95 V of a 1.8 V device. The switch bench read 1.931 V there, set by sin, which cb lifts by 31 mV through mid_n at the start of track. The track-start bench read 1.9253 V, set by sd, which sb lifts by 25 mV through inv2 at the start of hold. sb, sb2, sd2 and mid were kicked by 13 to 24 mV. The resistor into inv1 is now a third as long with 44 fF on sin. sd carries 20 fF and sb2 and sd2 55 fF each, inv2n, inv3p and inv4n are two, three and three times wider so that the start of hold keeps its timing, inv2p is minimum width, mid_p is 0.15 um long, and the bottom plate capacitor is 130 fF. The switch bench now reads 1.918 V and the track-start bench 1.9096 V at fast_hot, and 1.9139 V and 1.9105 V at fast_passives_high, where they read 1.9375 V and 1.925 V before. What is left is 7 to 18 mV of kick spread over sb, sin, mid and sd, with the largest on sb from the switch bench's 0.1 ns sample edge. The pedestal bench reads 0.326, 0.522 and 0.588 mV at typical, slow_cold and fast_hot and 0.806 mV at slow_passives_low, against 0.384, 0.582, 0.518 and 0.927 mV before. The track-start, long-track and settle rows keep their figures within 0.004 mV, the boost after the long track is 4 to 8 mV lower (1.458 V at slow_cold), and the supply bench reads 396.38 uA at typical against 396.15 uA. None of the changes tried brought either figure to 1.90 V.
+
+Input current at the top of the range under mismatch
+----------------------------------------------------
+At fast_hot with mismatch the follower error after the line reached 2.32 and 2.12 mV in samples 85 and 62 of 100 (offset_cm bench run alone), while samples 1 to 20 read at most 1.38 mV, so the row's 20 samples had not shown it. In both samples the error is flat within about 0.5 mV up to 1.6 V and then rises over the top 0.2 V. A working deck of the bench that saved the inner nodes put most of that rise in the current that the source delivers into vin, which fell from +1.60 to -0.02 uA between 1.62 and 1.80 V in sample 85 (from +0.90 to -0.81 uA in sample 62), against 0.14 uA without mismatch. Through the 1 kOhm source and the mux's switch that is about 1.7 mV, and the amplifier itself adds 0.2 mV after the line.
+
+At VDD-0.1 V the PMOS returns carry I_N, 46 uA a side at fast_hot, where R_LS is at its low corner, with 0.08 V across the return and 0.02 V across its cascode. In triode their current moves with the drain voltage, so an offset Vos of the return regulator changes it by about I_N Vos / 0.1 V. In the two samples the regulator held the replica 3.4 and 3.6 mV above inp at the top, against 0.0 mV without mismatch. Resizing one group at a time showed that the fold loads give the largest share of that offset and the pair and the mirror about 1 mV each. A second part comes from the return units against their replica units. Their mismatch shifts the current by 2 dVT/Vov while they are saturated and by about dVT/(VSG-VT) in triode, so the current error changes as they enter triode. In sample 39 of the third attempt below the regulator was only 0.65 mV off at the top, yet the input current still moved by 1 uA over the top 0.2 V. Both parts scale with I_N.
+
+We tried three changes to the PMOS return regulator, each with the returns bench at the corners and the offset_cm bench at fast_hot (``signoff sim``).
+
+1. Four times the area of the regulator's pair (40 by 4 um), fold loads (64 by 4 um) and mirror (8 by 4 um), each at the same W/L. The replica's offset at the top fell to 1.56 and 1.73 mV in samples 85 and 62, and the error to 1.61 and 1.39 mV. The regulator's margin, however, fell from 76.4 to 37.4 deg at slow_cold (bottom of the range), and recovery from VDD read 5.96 mV there. The loads alone read 55.1 deg, the loads and the pair 49.6 deg (error 1.78 mV in sample 85), and the pair alone 67.6 deg with little gain in offset. The fold node and the mirror node are the regulator's non-dominant poles, and their capacitance grows with the area.
+2. Fold loads made as copies of a gate-source unit on vbd (8 by 4 um on 0.3 V of res_high_po), which cuts their transconductance by about three, with the fold cascodes on vcp. The margins rose to at least 84.8 deg, but at fast_hot vcp puts the fold nodes below the pair's sources at the top of the range. The regulator's DC gain there fell from 41.6 to 27.4 dB, and the replica sat 1.17 mV below inp without mismatch.
+3. The same loads with the fold cascodes on vbd. The margins were at least 83.7 deg, but at fast_hot the pair kept only 0.126 V at the top, the DC gain there was 36.4 dB and the replica sat 0.31 mV below inp without mismatch. Over 100 samples at fast_hot the error read at most 2.13 mV (sample 71), with 2 samples above 2 mV, and 0.274 mV without mismatch. The two added resistors give the samples new draws, so these samples are not those of the first two runs.
+
+None of the three was kept. The circuit stands as before, and the row of 62 samples at fast_hot (own row offset_cm_fast_hot) stays open with 2.12 mV. A fix must cut the regulator's offset without loading its inner nodes, and the return units' mismatch with it, or carry less than I_N through devices in triode at the top.
+
+Offset staircase from the operating point
+-----------------------------------------
+The offset_cm bench read 17 levels after waiting 110 us for the trim reference, so only two levels fell in the top 0.2 V, and one sample took about 40 s. It now starts from the operating point at full supply, where the trim reference already has its current, holds for 1 us so that the bootstrap capacitor charges, and then tracks through 86 levels of at most 20 mV, 0.5 us each. It takes about 23 s a sample. On samples 1 and 2 at fast_hot the new bench, interpolated to the old levels, reads within 0.002 mV of the old one at each of them. On sample 62 a reading 0.08 us later than the bench's own changes no level by more than 0.007 mV.

@@ -28,7 +28,7 @@ STEP_TIME = 15e-6
 READ_TIME = 15.2505e-6
 FINAL_TIME = 17e-6
 
-OFFSET_LEVELS = 17
+OFFSET_LEVELS = 86
 PEDESTAL_LEVELS = 9
 SPECTRUM_RUN = "typical"
 
@@ -113,18 +113,18 @@ def read_offset_curve(folder):
 
 def read_offset_cm(run):
     bench = run / "spec" / "offset_cm"
-    samples = []
-    for folder in bench.glob("typical_sample_*"):
-        number = folder.name.rsplit("_", 1)[1]
-        if not number.isdigit():
-            raise RunError(f"{folder}: not a sample folder")
-        samples.append((int(number), folder))
-    if not samples:
-        raise RunError(f"{bench}: no typical_sample_* folders")
-
-    curves = {"samples": [read_offset_curve(folder) for _, folder in sorted(samples)]}
-    for corner in ("slow_cold", "fast_hot"):
-        curves[corner] = read_offset_curve(bench / corner)
+    curves = {}
+    for corner in CORNERS:
+        samples = []
+        for folder in bench.glob(f"{corner}_sample_*"):
+            number = folder.name.rsplit("_", 1)[1]
+            if not number.isdigit():
+                raise RunError(f"{folder}: not a sample folder")
+            samples.append((int(number), folder))
+        if not samples:
+            raise RunError(f"{bench}: no {corner}_sample_* folders")
+        curves[corner] = [read_offset_curve(folder) for _, folder in sorted(samples)]
+    curves["plain"] = {corner: read_offset_curve(bench / corner) for corner in ("slow_cold", "fast_hot")}
     return curves
 
 
@@ -270,25 +270,28 @@ def plot_settle(plt, data, label, path):
 
 def plot_offset_cm(plt, curves, label, path):
     figure, axes = new_figure(plt)
-    samples = curves["samples"]
-    spread = [pp for _, _, pp in samples]
-    for index, (x, residual, _) in enumerate(samples):
-        axes.plot(
-            x,
-            residual,
-            color="0.6",
-            lw=0.6,
-            label=f"typical, {len(samples)} samples ({min(spread):.2f} to {max(spread):.2f} mV p-p)" if index == 0 else None,
-        )
-    for corner, color in (("slow_cold", "tab:blue"), ("fast_hot", "tab:red")):
-        x, residual, pp = curves[corner]
-        axes.plot(x, residual, color=color, lw=1.4, marker="o", ms=2.5,
+    colors = {"typical": "0.55", "slow_cold": "tab:blue", "fast_hot": "tab:red"}
+    for corner in CORNERS:
+        samples = curves[corner]
+        spread = [pp for _, _, pp in samples]
+        for index, (x, residual, _) in enumerate(samples):
+            axes.plot(
+                x,
+                residual,
+                color=colors[corner],
+                lw=0.5,
+                alpha=0.45,
+                label=f"{corner}, {len(samples)} samples ({min(spread):.2f} to {max(spread):.2f} mV p-p)" if index == 0 else None,
+            )
+    for corner, plain in curves["plain"].items():
+        x, residual, pp = plain
+        axes.plot(x, residual, color="black", lw=1.2, ls="--" if corner == "slow_cold" else "-",
                   label=f"{corner}, no mismatch ({pp:.3f} mV p-p)")
     axes.set_xlabel("input (V)")
     axes.set_ylabel("error after the best-fit line (mV)")
     axes.set_title("Follower error over the input range, limit 2 mV peak to peak")
-    axes.legend(loc="best")
-    save(plt, figure, "The offset_cm bench, typical samples with mismatch and the extreme corners without", label, path)
+    axes.legend(loc="best", fontsize=7)
+    save(plt, figure, "The offset_cm bench, mismatch samples at the three corners and the extreme corners without", label, path)
 
 
 def plot_pedestal(plt, curves, label, path):

@@ -27,13 +27,13 @@ The circuits are SPICE subcircuits in `spice/`, one block a file, and `spice/but
 
 ## Results
 
-Every figure below comes from CI's `signoff run signoff/buttrack.toml` on a clean clone of main at commit a8307d8 (25 December 2026: SIGNOFF OPEN, 33 of 34 rows met, the one failure on the pending list). The last CI run of the same day, on a clean clone of commit f01e1cd, gave the same figure in every row and every planted fault. The source column says what was simulated. In the whole circuit the input core is extracted from its drawn layout (`layout/input_core.tcl`, 1393 fF of wiring) and the other blocks are schematics with estimated wire loads. The startup and switch benches simulate the reference and the sampling switch alone, as schematics. Corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, -40 C, res and cap high) and fast_hot (ff, 1.9 V, 125 C, res and cap low). Mismatch rows draw 20 samples a corner (30 at typical for the stretch row, 10 at slow_cold for settling_mismatch). Rows that are not met, and parts that are not built, stand in `signoff/pending` with their reasons. `doc/crossings.rst` gives every loop, the pedestal and the track start at the five crossings of the specified ranges.
+Every figure below comes from CI's `signoff run signoff/buttrack.toml` on a clean clone of main at commit a8307d8 (25 December 2026: SIGNOFF OPEN, 33 of 34 rows met, the one failure on the pending list). The last CI run of the same day, on a clean clone of commit f01e1cd, gave the same figure in every row and every planted fault. The source column says what was simulated. In the whole circuit the input core is extracted from its drawn layout (`layout/input_core.tcl`, 1393 fF of wiring) and the other blocks are schematics with estimated wire loads. The startup and switch benches simulate the reference and the sampling switch alone, as schematics. Corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, -40 C, res and cap high) and fast_hot (ff, 1.9 V, 125 C, res and cap low). Mismatch rows draw 20 samples a corner (30 at typical for the stretch row, 10 at slow_cold for settling_mismatch, 62 at fast_hot for offset_cm_fast_hot). Rows that are not met, and parts that are not built, stand in `signoff/pending` with their reasons. `doc/crossings.rst` gives every loop, the pedestal and the track start at the five crossings of the specified ranges.
 
 | row | limit | typical | worst over the corners | run | source | status |
 |---|---|---|---|---|---|---|
 | settling, 250 ns after a 1.4 V step | at most 1 mV | 0.066 mV | 0.433 mV (slow_cold, falling) | settle | whole circuit, core extracted | met |
 | offset after trim, 20 samples a corner | within 1 mV | -0.69 to 0.48 mV | 0.918 mV (fast_hot); slow_cold -0.87 to 0.42, fast_hot -0.35 to 0.92 mV | trim | whole circuit, core extracted | met |
-| offset over the common mode, after the line, 20 samples | at most 2 mV | 0.18 to 0.88 mV | judged at typical | offset_cm | whole circuit, core extracted | met |
+| offset over the common mode, after the line, 20 samples a corner | at most 2 mV | 0.18 to 0.95 mV | 1.47 mV (slow_cold); slow_cold 0.20 to 1.47, fast_hot 0.32 to 1.38 mV | offset_cm | whole circuit, core extracted | met |
 | phase margin, track with the switch on and hold, three levels | at least 55 deg | 68.8 deg | 65.3 deg (fast_hot, track, mid-range) | loop | whole circuit, core extracted | met |
 | pedestal variation | at most 1 mV | 0.32 mV | 0.59 mV (fast_hot) | pedestal | whole circuit, core extracted | met |
 | droop in 1 us at 125 C | at most 1 mV | 0.041 mV | 0.070 mV (fast_hot) | droop | whole circuit, core extracted | met |
@@ -66,7 +66,8 @@ The project adds rows of its own in `signoff/buttrack.toml`, from cases that the
 | largest voltage across the input core's devices during the steps | at most 1.95 V | 1.71 V | 1.72 V (fast_hot) | settle | whole circuit, core extracted | met |
 | largest voltage across the sampling switch's 1.8 V devices | at most 1.95 V | 1.83 V | 1.92 V (fast_hot) | switch | schematic (switch alone) | met |
 | largest voltage across the sampling switch's thick-oxide devices | at most 5.5 V | 1.98 V | 1.98 V (typical) | switch | schematic (switch alone) | met |
-| follower error over the range after the line, no mismatch, extreme corners | at most 2 mV | | 0.149 mV (fast_hot; 0.031 mV at slow_cold) | offset_cm | whole circuit, core extracted | met |
+| follower error over the range after the line, no mismatch, extreme corners | at most 2 mV | | 0.166 mV (fast_hot; 0.034 mV at slow_cold) | offset_cm | whole circuit, core extracted | met |
+| offset over the common mode after the line, 62 samples at fast_hot | at most 2 mV | | 2.12 mV (sample 62), 1 of 62 above 2 mV | offset_cm | whole circuit, core extracted | missed, pending |
 | error 250 ns after a step from a rail into the far end of the range through 1 kOhm | at most 1 mV | 0.144 mV | 0.763 mV (slow_cold, from VDD) | recovery | whole circuit, core extracted | met |
 | phase margin of the input-return regulators, three levels | at least 55 deg | 67.3 deg | 62.8 deg (fast_hot, mid-range) | returns | whole circuit, core extracted | met |
 | held value against the input after a 20 us track at VDD-0.1 V | at most 1 mV | 0.222 mV | 0.578 mV (slow_cold, first track after power-up) | long_track | whole circuit, core extracted | met |

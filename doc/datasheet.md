@@ -49,7 +49,7 @@ Every figure below comes from CI's sign-off run of 25 December 2026 on a clean c
 |---|---|---|---|---|---|---|---|
 | settling, 250 ns after a 1.4 V step into 2 pF | at most 1 mV | 0.066 mV (falling) | 0.433 mV (falling) | 0.033 mV (falling) | whole circuit, core extracted | settle, 25 Dec 2026 | met |
 | offset after trim, mid-supply, 20 samples a corner | within 1 mV | -0.69 to 0.48 mV | -0.87 to 0.42 mV | -0.35 to 0.92 mV | whole circuit, core extracted | trim, 25 Dec 2026 | met |
-| offset over the input range after the best-fit line, 20 samples | at most 2 mV p-p | 0.18 to 0.88 mV | not judged | not judged | whole circuit, core extracted | offset_cm, 25 Dec 2026 | met |
+| offset over the input range after the best-fit line, 20 samples a corner | at most 2 mV p-p | 0.18 to 0.95 mV | 0.20 to 1.47 mV | 0.32 to 1.38 mV | whole circuit, core extracted | offset_cm, 25 Dec 2026 | met |
 | phase margin, track with the switch on and hold, bottom, middle and top | at least 55 deg | 68.8 deg (track, middle) | 69.4 deg (track, middle) | 65.3 deg (track, middle) | whole circuit, core extracted | loop, 25 Dec 2026 | met |
 | hold pedestal variation over the input range | at most 1 mV | 0.32 mV | 0.53 mV | 0.59 mV | whole circuit, core extracted | pedestal, 25 Dec 2026 | met |
 | droop in 1 us at 125 C | at most 1 mV | 0.041 mV | 0.055 mV | 0.070 mV | whole circuit, core extracted | droop, 25 Dec 2026 | met |
@@ -67,7 +67,7 @@ Every figure below comes from CI's sign-off run of 25 December 2026 on a clean c
 | hold slack, slow and fast corners with 5 % derate | at least 0 ns | 0.105 ns (fast; 0.437 ns slow) | | | routed logic, sky130hd | flow, 25 Dec 2026 | met |
 | routing and DRC violations | 0 | 0 (0 DRC, 0 antenna nets) | | | routed logic, sky130hd | flow, 25 Dec 2026 | met |
 
-The offset over the input range is judged with mismatch at typical, and the project's own row below judges it at the extreme corners without mismatch. The supply current is judged at typical only. The offset before trim is judged over 30 samples at typical, and the other corners' figures are the trim bench's untrimmed readings. The droop bench runs every corner at 125 C, holding one end of the input range while the input sits at the other. With the 1 ms ramp the reference is already within 5 % of its current when the supply reaches 90 %, so the start-up figure there is 0 us at every corner. The loop bench takes its operating point in hold, tracks into the 2 pF and then holds the switch's gate at the boost that the track built, so the track margins have the switch on and the hold capacitor in the loop.
+The offset over the input range is judged with 20 mismatch samples at each corner. The project's own rows below add 62 samples at fast_hot and the curves without mismatch at the extreme corners. The supply current is judged at typical only. The offset before trim is judged over 30 samples at typical, and the other corners' figures are the trim bench's untrimmed readings. The droop bench runs every corner at 125 C, holding one end of the input range while the input sits at the other. With the 1 ms ramp the reference is already within 5 % of its current when the supply reaches 90 %, so the start-up figure there is 0 us at every corner. The loop bench takes its operating point in hold, tracks into the 2 pF and then holds the switch's gate at the boost that the track built, so the track margins have the switch on and the hold capacitor in the loop.
 
 ### Rows of the project
 
@@ -83,10 +83,11 @@ The project adds rows of its own, from cases that the design reviews raised.
 | falling step with the input at the top from power-up, 10 samples | at most 1 mV | | 0.092 to 0.769 mV | | whole circuit, core extracted | settle, 25 Dec 2026 | met |
 | trim reference loop margin, worse of the corner's supply and 1.7 V | at least 55 deg | 64.2 deg | 68.2 deg | 62.6 deg | whole circuit, core extracted | reference, 25 Dec 2026 | met |
 | trimmed offset, search at -40 C read at 125 C or the reverse, 20 samples | at most 1 mV | 0.06 to 1.41 mV, 2 samples above 1 mV | | | whole circuit, core extracted | trim_drift, 25 Dec 2026 | missed, pending |
+| offset over the input range after the best-fit line, 62 samples | at most 2 mV p-p | | | 2.12 mV (sample 62), 1 of 62 above 2 mV | whole circuit, core extracted | offset_cm, 26 Dec 2026 | missed, pending |
 | largest voltage across the input core's devices during the steps | at most 1.95 V | 1.71 V | 1.68 V | 1.72 V | whole circuit, core extracted | settle, 25 Dec 2026 | met |
 | largest voltage across the sampling switch's 1.8 V devices | at most 1.95 V | 1.83 V | 1.79 V | 1.92 V | schematic (switch alone) | switch, 25 Dec 2026 | met |
 | largest voltage across the sampling switch's thick-oxide devices | at most 5.5 V | 1.98 V | 1.98 V | 1.95 V | schematic (switch alone) | switch, 25 Dec 2026 | met |
-| offset over the input range after the best-fit line, no mismatch | at most 2 mV p-p | | 0.031 mV | 0.149 mV | whole circuit, core extracted | offset_cm, 25 Dec 2026 | met |
+| offset over the input range after the best-fit line, no mismatch | at most 2 mV p-p | | 0.034 mV | 0.166 mV | whole circuit, core extracted | offset_cm, 25 Dec 2026 | met |
 | error 250 ns after a step from a rail into the far end of the range through 1 kOhm | at most 1 mV | 0.144 mV (from VDD) | 0.763 mV (from VDD) | 0.361 mV (from 0 V) | whole circuit, core extracted | recovery, 25 Dec 2026 | met |
 | phase margin of the input-return regulators, bottom, middle and top | at least 55 deg | 67.3 deg (middle) | 71.0 deg (middle) | 62.8 deg (middle) | whole circuit, core extracted | returns, 25 Dec 2026 | met |
 | held value against the input after a 20 us track at VDD-0.1 V | at most 1 mV | 0.222 mV | 0.578 mV | 0.066 mV | whole circuit, core extracted | long_track, 25 Dec 2026 | met |
@@ -120,15 +121,15 @@ The input range is 0.1 V to VDD-0.1 V at every supply. Each corner of the sign-o
 
 | supply | corner | input range | offset over the range, after the line | recovery, to the top and to the bottom | loop, adapter and return margins at the bottom | at the top |
 |---|---|---|---|---|---|---|
-| 1.7 V | slow_cold | 0.1 to 1.6 V | 0.031 mV p-p (no mismatch) | 0.471 and 0.763 mV | 71.9, 76.1 and 76.4 deg | 70.9, 76.0 and 71.3 deg |
-| 1.8 V | typical | 0.1 to 1.7 V | 0.18 to 0.88 mV p-p (20 samples) | 0.042 and 0.144 mV | 71.8, 72.1 and 79.0 deg | 71.6, 74.2 and 67.8 deg |
-| 1.9 V | fast_hot | 0.1 to 1.8 V | 0.149 mV p-p (no mismatch) | 0.361 and 0.121 mV | 71.8, 70.5 and 80.6 deg | 70.6, 83.4 and 63.6 deg |
+| 1.7 V | slow_cold | 0.1 to 1.6 V | 0.20 to 1.47 mV p-p (20 samples) | 0.471 and 0.763 mV | 71.9, 76.1 and 76.4 deg | 70.9, 76.0 and 71.3 deg |
+| 1.8 V | typical | 0.1 to 1.7 V | 0.18 to 0.95 mV p-p (20 samples) | 0.042 and 0.144 mV | 71.8, 72.1 and 79.0 deg | 71.6, 74.2 and 67.8 deg |
+| 1.9 V | fast_hot | 0.1 to 1.8 V | 0.32 to 1.38 mV p-p (20 samples), 2.12 mV worst of 62 | 0.361 and 0.121 mV | 71.8, 70.5 and 80.6 deg | 70.6, 83.4 and 63.6 deg |
 
-The offset_cm bench reads the follower error at 17 levels over the range and the pedestal bench at 9, so both reach the ends at each supply. The recovery bench steps from 0 V to VDD-0.1 V and from VDD to 0.1 V. The loop, adapter and returns benches measure each loop at the bottom, middle and top of the range. The long_track and supply benches hold the input at VDD-0.1 V.
+The offset_cm bench reads the follower error at 86 levels over the range, at most 20 mV apart, and the pedestal bench at 9, so both reach the ends at each supply. The recovery bench steps from 0 V to VDD-0.1 V and from VDD to 0.1 V. The loop, adapter and returns benches measure each loop at the bottom, middle and top of the range. The long_track and supply benches hold the input at VDD-0.1 V.
 
 ![offset_cm bench, typical samples with mismatch, extreme corners without, from the CI sign-off run of 25 December 2026, commit a8307d8](offset_over_range.png)
 
-The samples depart furthest from their lines at the top of the range.
+The samples depart furthest from their lines at the top of the range, most at fast_hot. There the PMOS returns run in triode with the largest level-shift current, so the mismatch of their regulator and of their units against the replica moves the input current, which the 1 kOhm source turns into error (Design failures, Input current at the top of the range under mismatch).
 
 ![pedestal bench at the three corners, from the CI sign-off run of 25 December 2026, commit a8307d8](pedestal_over_range.png)
 

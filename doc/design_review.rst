@@ -504,3 +504,8 @@ Findings after the crossings review
      - breaks offset_cm
      - Not fixed, three attempts (Design failures, Input current at the top of the range under mismatch).
      - offset_cm_fast_hot, 62 samples: 2.12 mV, pending
+   * - H1, H2
+     - The search runs while vdd still ramps, and the offset moves with supply and temperature.
+     - wrong or stale trim code
+     - Not fixed in the circuit. The datasheet's trim sequence states both conditions.
+     - none yet

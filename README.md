@@ -21,7 +21,7 @@ The circuits are SPICE subcircuits in `spice/`, one block a file, and `spice/but
 | vhold | out | held voltage on the ADC's 2 pF |
 | trk | in | track when high (at least 250 ns), hold when low, 1 MS/s |
 | clk | in | trim clock, 0.25 to 2 MHz |
-| en | in | low resets the logic and powers the analog down |
+| en | in | low resets the logic and powers the analog down; hold low until vdd is in range |
 | start | in | a rising edge repeats the trim search |
 | ready | out | high once the trim code is set and the loop is closed |
 
@@ -31,7 +31,7 @@ Every figure below comes from CI's `signoff run signoff/buttrack.toml` on a clea
 
 | row | limit | typical | worst over the corners | run | source | status |
 |---|---|---|---|---|---|---|
-| settling, 250 ns after a 1.4 V step | at most 1 mV | 0.066 mV | 0.433 mV (slow_cold, falling) | settle | whole circuit, core extracted | met |
+| settling, 250 ns after a 1.4 V step centred on VDD/2 | at most 1 mV | 0.066 mV | 0.433 mV (slow_cold, falling) | settle | whole circuit, core extracted | met |
 | offset after trim, 20 samples a corner | within 1 mV | -0.69 to 0.48 mV | 0.918 mV (fast_hot); slow_cold -0.87 to 0.42, fast_hot -0.35 to 0.92 mV | trim | whole circuit, core extracted | met |
 | offset over the common mode, after the line, 20 samples a corner | at most 2 mV | 0.18 to 0.95 mV | 1.47 mV (slow_cold); slow_cold 0.20 to 1.47, fast_hot 0.32 to 1.38 mV | offset_cm | whole circuit, core extracted | met |
 | phase margin, track with the switch on and hold, three levels | at least 55 deg | 68.8 deg | 65.3 deg (fast_hot, track, mid-range) | loop | whole circuit, core extracted | met |
@@ -62,7 +62,7 @@ The project adds rows of its own in `signoff/buttrack.toml`, from cases that the
 | switch on-resistance in track, three levels | at most 300 Ohm | 164 Ohm | 192 Ohm (fast_hot, top of the range) | loop | whole circuit, core extracted | met |
 | falling step with the input at the top from power-up, 10 samples at slow_cold | at most 1 mV | | 0.092 to 0.769 mV | settle | whole circuit, core extracted | met |
 | trim reference loop margin, worse of the corner's supply and 1.7 V | at least 55 deg | 64.2 deg | 62.6 deg (fast_hot) | reference | whole circuit, core extracted | met |
-| trimmed offset after a search at -40 C read at 125 C, or the reverse, 20 samples | at most 1 mV | 0.06 to 1.41 mV | 1.41 mV, 2 of 20 samples above 1 mV | trim_drift | whole circuit, core extracted | missed, pending |
+| trimmed offset after a search at -40 C read at 125 C, or the reverse, 20 samples | at most 1 mV | 0.06 to 1.41 mV | 1.41 mV, 2 of 20 samples above 1 mV at typical process; also above 1 mV at slow process, which the row does not run | trim_drift | whole circuit, core extracted | missed, pending |
 | largest voltage across the input core's devices during the steps | at most 1.95 V | 1.71 V | 1.72 V (fast_hot) | settle | whole circuit, core extracted | met |
 | largest voltage across the sampling switch's 1.8 V devices | at most 1.95 V | 1.83 V | 1.92 V (fast_hot) | switch | schematic (switch alone) | met |
 | largest voltage across the sampling switch's thick-oxide devices | at most 5.5 V | 1.98 V | 1.98 V (typical) | switch | schematic (switch alone) | met |

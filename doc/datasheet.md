@@ -13,7 +13,7 @@ In normal use the ADC's controller samples at 1 MS/s. While trk is high the swit
 | vhold | out | held voltage on the ADC's 2 pF |
 | trk | in | track when high (at least 250 ns), hold when low, 1 MS/s |
 | clk | in | trim clock, 0.25 to 2 MHz |
-| en | in | low resets the logic and powers the analog down |
+| en | in | low resets the logic and powers the analog down; hold low until vdd is in range |
 | start | in | a rising edge repeats the trim search |
 | ready | out | high once the trim code is set and the loop is closed |
 
@@ -31,13 +31,15 @@ In normal use the ADC's controller samples at 1 MS/s. While trk is high the swit
 
 ## Trim sequence
 
-The logic is held in reset while en or bias_ok is low. bias_ok comes from the reference and rises once the bias is up, and the reset is released on clk through a two-stage synchroniser. A 192-cycle hold-off follows (96 us at 2 MHz), which lets the trim DAC's reference reach its full current, and the search then runs once without any start pulse. The trim code starts at the middle code (100000). Each of the six bits, from the top, is tried at 1 while cal is high. For 8 cycles the amplifier follows the mid-supply divider, and for the next 40 it compares open-loop, with its output read through cmp = nand(vout, cal). The bit is kept while cmp reports vout low. While cal is high the DAC moves half a unit between the gates, so the code that the search finds leaves a residual within half a step of the null. After the sixth bit cal falls, the follower loop closes, and ready rises 4 cycles later.
+The logic is held in reset while en or bias_ok is low. bias_ok comes from the reference and rises once the bias is up, and the reset is released on clk through a two-stage synchroniser. A 192-cycle hold-off follows (96 us at 2 MHz), which lets the trim DAC's reference reach its full current, and the search then runs once without any start pulse, provided that vdd is already in range. The search needs vdd inside 1.7 to 1.9 V from the end of the hold-off until ready. Hold en low until vdd is in range, or give start a rising edge once it is, because a search made while vdd still rises sets a wrong code. bias_ok rises as soon as the reference is up, which on a slow supply ramp is well below 1.7 V. The trim code starts at the middle code (100000). Each of the six bits, from the top, is tried at 1 while cal is high. For 8 cycles the amplifier follows the mid-supply divider, and for the next 40 it compares open-loop, with its output read through cmp = nand(vout, cal). The bit is kept while cmp reports vout low. While cal is high the DAC moves half a unit between the gates, so the code that the search finds leaves a residual within half a step of the null. After the sixth bit cal falls, the follower loop closes, and ready rises 4 cycles later.
+
+The code holds for the supply and temperature of the search. A change of either inside the specified ranges can move the offset by more than 1 mV, so give start a rising edge after the supply or the temperature has moved.
 
 A rising edge of start repeats the search. ready falls as the new search begins and the switch opens at once. A repeated search skips the hold-off, because the bias is already up. Every part of the sequence is counted in clk cycles, so with a slower clock ready comes later in proportion.
 
 The switch first closes on the first rising edge of trk after ready rises, so every sample has a whole trk high phase. A trk high phase that began before ready takes no sample, so a controller that waits in track must lower trk and raise it again once ready is high, and discard the conversion of the phase in which ready rose. The same rule holds after a repeated search.
 
-start is captured on its own rising edge, so a pulse of any width is served, even one that no clk edge falls inside (100 ns at 2 MHz, for example). A start during reset or the hold-off runs the search when the hold-off ends, a start during a search repeats the search once after it, and start tied high runs the search once.
+start is captured on its own rising edge, so a pulse of any width is served, even one that no clk edge falls inside (100 ns at 2 MHz, for example). A start during reset or the hold-off runs the search when the hold-off ends, a start during a search repeats the search once after it, and start tied high runs the search once, which sets a right code only if vdd is in range by the end of the hold-off.
 
 ## Results
 
@@ -47,7 +49,7 @@ Every figure below comes from CI's sign-off run of 25 December 2026 on a clean c
 
 | row | limit | typical | slow_cold | fast_hot | source | run | status |
 |---|---|---|---|---|---|---|---|
-| settling, 250 ns after a 1.4 V step into 2 pF | at most 1 mV | 0.066 mV (falling) | 0.433 mV (falling) | 0.033 mV (falling) | whole circuit, core extracted | settle, 25 Dec 2026 | met |
+| settling, 250 ns after a 1.4 V step centred on VDD/2 into 2 pF | at most 1 mV | 0.066 mV (falling) | 0.433 mV (falling) | 0.033 mV (falling) | whole circuit, core extracted | settle, 25 Dec 2026 | met |
 | offset after trim, mid-supply, 20 samples a corner | within 1 mV | -0.69 to 0.48 mV | -0.87 to 0.42 mV | -0.35 to 0.92 mV | whole circuit, core extracted | trim, 25 Dec 2026 | met |
 | offset over the input range after the best-fit line, 20 samples a corner | at most 2 mV p-p | 0.18 to 0.95 mV | 0.20 to 1.47 mV | 0.32 to 1.38 mV | whole circuit, core extracted | offset_cm, 25 Dec 2026 | met |
 | phase margin, track with the switch on and hold, bottom, middle and top | at least 55 deg | 68.8 deg (track, middle) | 69.4 deg (track, middle) | 65.3 deg (track, middle) | whole circuit, core extracted | loop, 25 Dec 2026 | met |
@@ -82,7 +84,7 @@ The project adds rows of its own, from cases that the design reviews raised.
 | switch on-resistance in track, bottom, middle and top | at most 300 Ohm | 164 Ohm (top) | 150 Ohm (top) | 192 Ohm (top) | whole circuit, core extracted | loop, 25 Dec 2026 | met |
 | falling step with the input at the top from power-up, 10 samples | at most 1 mV | | 0.092 to 0.769 mV | | whole circuit, core extracted | settle, 25 Dec 2026 | met |
 | trim reference loop margin, worse of the corner's supply and 1.7 V | at least 55 deg | 64.2 deg | 68.2 deg | 62.6 deg | whole circuit, core extracted | reference, 25 Dec 2026 | met |
-| trimmed offset, search at -40 C read at 125 C or the reverse, 20 samples | at most 1 mV | 0.06 to 1.41 mV, 2 samples above 1 mV | | | whole circuit, core extracted | trim_drift, 25 Dec 2026 | missed, pending |
+| trimmed offset, search at -40 C read at 125 C or the reverse, 20 samples | at most 1 mV | 0.06 to 1.41 mV, 2 samples above 1 mV | not run; also above 1 mV at slow process | not run | whole circuit, core extracted | trim_drift, 25 Dec 2026 | missed, pending |
 | offset over the input range after the best-fit line, 62 samples | at most 2 mV p-p | | | 2.12 mV (sample 62), 1 of 62 above 2 mV | whole circuit, core extracted | offset_cm, 26 Dec 2026 | missed, pending |
 | largest voltage across the input core's devices during the steps | at most 1.95 V | 1.71 V | 1.68 V | 1.72 V | whole circuit, core extracted | settle, 25 Dec 2026 | met |
 | largest voltage across the sampling switch's 1.8 V devices | at most 1.95 V | 1.83 V | 1.79 V | 1.92 V | schematic (switch alone) | switch, 25 Dec 2026 | met |
@@ -93,7 +95,7 @@ The project adds rows of its own, from cases that the design reviews raised.
 | held value against the input after a 20 us track at VDD-0.1 V | at most 1 mV | 0.222 mV | 0.578 mV | 0.066 mV | whole circuit, core extracted | long_track, 25 Dec 2026 | met |
 | switch gate above vout after that track | at least 1.2 V | 1.49 V | 1.46 V | 1.46 V | whole circuit, core extracted | long_track, 25 Dec 2026 | met |
 
-The trim drift is the untrimmed offset's own change with temperature. On an earlier draw of the same 20 samples the offset_terms bench, run alone at -40 C and 125 C, gave an untrimmed change of 0.46 mV on average with a spread of 0.42 mV, which the trimmed drift followed with a correlation of 0.98, and the DAC added at most 0.2 mV at the trimmed code. Without mismatch the trim_drift bench, run alone at typical, reads 0.147 mV, and the step itself stays within 0.5149 to 0.5200 mV over the corners.
+The trim drift is the untrimmed offset's own change with temperature. The trim_drift bench runs at typical process alone, and at slow process the drift also exceeds 1 mV, so the code must be searched again after the temperature has moved (see Trim sequence). On an earlier draw of the same 20 samples the offset_terms bench, run alone at -40 C and 125 C, gave an untrimmed change of 0.46 mV on average with a spread of 0.42 mV, which the trimmed drift followed with a correlation of 0.98, and the DAC added at most 0.2 mV at the trimmed code. Without mismatch the trim_drift bench, run alone at typical, reads 0.147 mV, and the step itself stays within 0.5149 to 0.5200 mV over the corners.
 
 Every loop, the pedestal and the track start were also run at five crossings of the specified ranges (ss at 125 C and 1.7 V, ff at -40 C and 1.7 V, ff at 125 C and 1.7 V, ss at -40 C and 1.7 V with the passives low, ff at 125 C and 1.9 V with the passives high), without mismatch, by `make crossings` on commit a8307d8. The worst figures there are 59.1 deg for the follower in track (ss, -40 C, passives low), 57.7 deg for the adapter, 63.1 deg for the return regulators, 62.8 deg for the trim reference, 0.82 mV of pedestal variation, 269 Ohm of switch resistance in track and 1.91 V across a 1.8 V device of the switch.
 
@@ -180,7 +182,7 @@ The switch holds its boost for a 20 us track at VDD-0.1 V, both in the first tra
 
 ## Start-up and trim time
 
-The reference current is within 5 % of its final value 0.49 us at most after the supply reaches 90 % (startup bench, slow_cold, 1 us ramp). The trim DAC's own reference is slower, 60 to 90 us from a supply ramp, and the 192-cycle hold-off covers it. With the trim clock at 2 MHz the whole circuit raises ready 244.25 us after the supply ramp at typical and fast_hot, and 244.75 us at slow_cold, with codes 30, 29 and 30 (system bench). A repeated search skips the hold-off and takes 292 cycles (146 us at 2 MHz). At 0.25 MHz every time is 8 times longer.
+The reference current is within 5 % of its final value 0.49 us at most after the supply reaches 90 % (startup bench, slow_cold, 1 us ramp). The trim DAC's own reference is slower, 60 to 90 us from a supply ramp, and the 192-cycle hold-off covers it once the supply is in range. It does not cover a supply that is still ramping (see Trim sequence). With the trim clock at 2 MHz the whole circuit raises ready 244.25 us after the supply ramp at typical and fast_hot, and 244.75 us at slow_cold, with codes 30, 29 and 30 (system bench). A repeated search skips the hold-off and takes 292 cycles (146 us at 2 MHz). At 0.25 MHz every time is 8 times longer.
 
 ## Layout
 

@@ -502,7 +502,7 @@ Findings after the crossings review
    * - N1
      - With mismatch at fast_hot the PMOS returns, in triode at the top, turn regulator and replica mismatch into input current.
      - breaks offset_cm
-     - Not fixed, three attempts (Design failures, Input current at the top of the range under mismatch).
+     - Not fixed, four attempts (Design failures, Input current at the top of the range under mismatch).
      - offset_cm_fast_hot, 62 samples: 2.12 mV, pending
    * - H1, H2
      - The search runs while vdd still ramps, and the offset moves with supply and temperature.

@@ -253,13 +253,17 @@ At fast_hot with mismatch the follower error after the line reached 2.32 and 2.1
 
 At VDD-0.1 V the PMOS returns carry I_N, 46 uA a side at fast_hot, where R_LS is at its low corner, with 0.08 V across the return and 0.02 V across its cascode. In triode their current moves with the drain voltage, so an offset Vos of the return regulator changes it by about I_N Vos / 0.1 V. In the two samples the regulator held the replica 3.4 and 3.6 mV above inp at the top, against 0.0 mV without mismatch. Resizing one group at a time showed that the fold loads give the largest share of that offset and the pair and the mirror about 1 mV each. A second part comes from the return units against their replica units. Their mismatch shifts the current by 2 dVT/Vov while they are saturated and by about dVT/(VSG-VT) in triode, so the current error changes as they enter triode. In sample 39 of the third attempt below the regulator was only 0.65 mV off at the top, yet the input current still moved by 1 uA over the top 0.2 V. Both parts scale with I_N.
 
-We tried three changes to the PMOS return regulator, each with the returns bench at the corners and the offset_cm bench at fast_hot (``signoff sim``).
+We tried three changes to the PMOS return regulator and one to the mux, each with the returns or loop bench at the corners and the offset_cm bench at fast_hot (``signoff sim``).
 
 1. Four times the area of the regulator's pair (40 by 4 um), fold loads (64 by 4 um) and mirror (8 by 4 um), each at the same W/L. The replica's offset at the top fell to 1.56 and 1.73 mV in samples 85 and 62, and the error to 1.61 and 1.39 mV. The regulator's margin, however, fell from 76.4 to 37.4 deg at slow_cold (bottom of the range), and recovery from VDD read 5.96 mV there. The loads alone read 55.1 deg, the loads and the pair 49.6 deg (error 1.78 mV in sample 85), and the pair alone 67.6 deg with little gain in offset. The fold node and the mirror node are the regulator's non-dominant poles, and their capacitance grows with the area.
 2. Fold loads made as copies of a gate-source unit on vbd (8 by 4 um on 0.3 V of res_high_po), which cuts their transconductance by about three, with the fold cascodes on vcp. The margins rose to at least 84.8 deg, but at fast_hot vcp puts the fold nodes below the pair's sources at the top of the range. The regulator's DC gain there fell from 41.6 to 27.4 dB, and the replica sat 1.17 mV below inp without mismatch.
 3. The same loads with the fold cascodes on vbd. The margins were at least 83.7 deg, but at fast_hot the pair kept only 0.126 V at the top, the DC gain there was 36.4 dB and the replica sat 0.31 mV below inp without mismatch. Over 100 samples at fast_hot the error read at most 2.13 mV (sample 71), with 2 samples above 2 mV, and 0.274 mV without mismatch. The two added resistors give the samples new draws, so these samples are not those of the first two runs.
 
-None of the three was kept. The circuit stands as before, and the row of 62 samples at fast_hot (own row offset_cm_fast_hot) stays open with 2.12 mV. A fix must cut the regulator's offset without loading its inner nodes, and the return units' mismatch with it, or carry less than I_N through devices in triode at the top.
+4. A copy of the cal path's 1 kOhm in series with inn, behind its switch, so that the current error common to both inputs would cancel instead of showing through the source. Without mismatch the bench read 0.112 mV at fast_hot and the follower's worst margin fell only from 65.3 to 63.8 deg, but over 100 samples 27 read above 2 mV, up to 6.40 mV (sample 8). The bench runs at code 32, where the untrimmed offset puts inn up to 15 mV away from inp. inn's returns then have a different drain voltage from inp's, and in triode at the top their current differs by several microamps, which now flows through the new resistor.
+
+A larger regulator tail (8 uA on the same 5 uA fold loads) was also tried on samples 85 and 62, to raise the pair's transconductance against the loads and the mirror. A fully steered pair then takes more than a load gives, the fold collapses and the regulator loses the replica (10 mV after the line).
+
+None of these was kept. The circuit stands as before, and the row of 62 samples at fast_hot (own row offset_cm_fast_hot) stays open with 2.12 mV. A fix must cut the regulator's offset without loading its inner nodes and the return units' mismatch with it, or carry less than I_N through devices in triode at the top.
 
 Offset staircase from the operating point
 -----------------------------------------

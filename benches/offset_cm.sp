@@ -1,9 +1,6 @@
 * buttrack follower error over the input range, 86 levels from 0.1 V to VDD-0.1 V
 .param span={vdd-0.2}
-.param levels=86
-.param step={span/(levels-1)}
-.param dwell=0.5u
-.param start=3u
+.param step={span/85}
 .include $ROOT/spice/buttrack.spice
 .include $ROOT/benches/drivers.spice
 
@@ -17,9 +14,8 @@ xlines vdd 0 high sample_in 0 high 0 0 0 0 0 high en sample cal fb trim0 trim1 t
 * hold for 1 us to charge the bootstrap capacitor, then track
 vsample sample_in 0 pwl(0 0 1u 0 1.001u {vdd})
 
-* staircase from a 1 kOhm source, at most 20 mV a level, 20 ns edges
-* Level k is held from start+(k-1)*dwell to start+k*dwell, and level 0 until start.
-bsrc src 0 v = 0.1 + step*min(max(floor((time-start)/dwell) + min((time-start-dwell*floor((time-start)/dwell))/20n, 1), 0), levels-1)
+* staircase from a 1 kOhm source, at most 20 mV a level
+.include $ROOT/benches/offset_staircase.spice
 rsrc src vin 1k
 
 xdut vdd 0 en vin vhold sample cal fb trim0 trim1 trim2 trim3 trim4 trim5 cmp bias_ok buttrack_analog
@@ -28,9 +24,10 @@ xhold vhold 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 .control
 set num_threads=1
 save v(vhold) v(src) v(xdut.xswitch.gate)
-tran 2n 45.5u 0 20n
+* The source's corners are breakpoints, so the step may grow to 100 ns on each level.
+tran 2n 45.5u 0 100n
 
-* error at the end of every level
+* error at the end of every level, 0.38 us after its edge
 let levels = 86
 let level_v = vector(levels)
 let error_mv = vector(levels)

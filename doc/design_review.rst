@@ -500,10 +500,10 @@ Findings after the crossings review
      - fix or reason for none
      - run and figure
    * - N1
-     - With mismatch at fast_hot the PMOS returns, in triode at the top, turn regulator and replica mismatch into input current.
+     - At fast_hot the PMOS returns, in triode at the top, turn mismatch into input current.
      - breaks offset_cm
-     - Not fixed, four attempts (Design failures, Input current at the top of the range under mismatch).
-     - offset_cm_fast_hot, 62 samples: 2.12 mV, pending
+     - Less current through the returns, a later replica clamp, wider mux gates (Design failures).
+     - offset_cm_fast_hot, 62 samples: 1.57 mV
    * - H1, H2
      - The search runs while vdd still ramps, and the offset moves with supply and temperature.
      - wrong or stale trim code

@@ -263,8 +263,16 @@ We tried three changes to the PMOS return regulator and one to the mux, each wit
 
 A larger regulator tail (8 uA on the same 5 uA fold loads) was also tried on samples 85 and 62, to raise the pair's transconductance against the loads and the mirror. A fully steered pair then takes more than a load gives, the fold collapses and the regulator loses the replica (10 mV after the line).
 
-None of these was kept. The circuit stands as before, and the row of 62 samples at fast_hot (own row offset_cm_fast_hot) stays open with 2.12 mV. A fix must cut the regulator's offset without loading its inner nodes and the return units' mismatch with it, or carry less than I_N through devices in triode at the top.
+None of these was kept. A working deck with the regulator's amplifier replaced by an ideal transconductor, without offset, then read the four worst samples of the first run (85, 62, 53 and 45) at 1.05, 0.77, 0.42 and 1.64 mV, so the regulator's offset was most of the tail.
+
+The fix takes the offset's effect down where it arises, in the current that the triode returns carry, and leaves the regulator's amplifier as it was.
+
+- Each replica passes one 1.25 uA unit less per return unit, so every side's PMOS returns carry I_N less 5 uA and its NMOS returns I_P less 5 uA. The PMOS unit into gpr is mirrored from an nbn copy that matches the NMOS unit out of gnr, so what the returns give inp still equals what R_LS takes. The supply current falls by 9 uA.
+- With less current in the replica, the clamp device xprk took part of it at VDD-0.1 V at fast_hot, and the regulator lost its gain there. In sample 3 of the run below the replica then fell from 0.7 to 2.7 mV below inp between the last two levels. The clamp's resistor is now about 14 kOhm instead of 20 kOhm.
+- The returns leave a current of up to about 2.5 uA on inp that is constant over the range. The mux gate that it flows through changes its resistance from about 85 to 270 Ohm over the range at fast_hot, which bent the error by up to 0.6 mV. The mux gates are now twice as wide, on both inputs.
+
+Over 100 samples at fast_hot the returns change alone read at most 1.77 mV, and the four worst samples read 1.34 to 1.57 mV with the wide gates. A larger regulator (twice the current, four times the pair, twice the loads and mirror, twice Cc) brought the tail down as well, but it overshot on recovery from VDD (5.1 mV at typical) and was not kept, and four times the pair alone took off only about 0.1 mV. The offset_cm rows now read at most 1.57 mV over 60 samples at the three corners and over the 62 samples at fast_hot, 0.18 mV without mismatch at fast_hot, and recovery at most 0.61 mV (``signoff sim``, each bench alone).
 
 Offset staircase from the operating point
 -----------------------------------------
-The offset_cm bench read 17 levels after waiting 110 us for the trim reference, so only two levels fell in the top 0.2 V, and one sample took about 40 s. It now starts from the operating point at full supply, where the trim reference already has its current, holds for 1 us so that the bootstrap capacitor charges, and then tracks through 86 levels of at most 20 mV, 0.5 us each. It takes about 23 s a sample. On samples 1 and 2 at fast_hot the new bench, interpolated to the old levels, reads within 0.002 mV of the old one at each of them. On sample 62 a reading 0.08 us later than the bench's own changes no level by more than 0.007 mV.
+The offset_cm bench read 17 levels after waiting 110 us for the trim reference, so only two levels fell in the top 0.2 V, and one sample took about 40 s. It now starts from the operating point at full supply, where the trim reference already has its current, holds for 1 us so that the bootstrap capacitor charges, and then tracks through 86 levels of at most 20 mV, 0.5 us each. On samples 1 and 2 at fast_hot the new bench, interpolated to the old levels, read within 0.002 mV of the old one at each of them. On sample 62 a reading 0.08 us later than the bench's own changed no level by more than 0.007 mV, while a dwell of 0.4 us moved the result by 0.03 mV. The staircase is a PWL source typed out by a script, whose corners are breakpoints, so the transient may take steps of up to 100 ns on each level. A source without breakpoints needed steps of 20 ns, since at 50 ns it moved levels by up to 0.14 mV. The PWL source at 100 ns reads within 0.04 mV of that one, and a sample takes about 17 s.

@@ -29,16 +29,19 @@ xdiv_en_n div_bottom cal vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as
 xrcal vmid vmid_src vss sky130_fd_pr__res_high_po_2p85 l=7.7
 
 * inp: vin in normal use, vmid in cal
-xinp_vin_n vin cal_b inp vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=5.58 ps=11.16
-xinp_vin_p vin cal inp vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=10.58 ps=16.16
-xinp_mid_n vmid_src cal inp vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=5.58 ps=11.16
-xinp_mid_p vmid_src cal_b inp vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=10.58 ps=16.16
+* The returns' input current flows through this gate, whose resistance changes over the
+* input range, so its drop bends the follower error. The gates are wide to keep it small,
+* and the inn side copies them.
+xinp_vin_n vin cal_b inp vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=11.16 ps=16.74
+xinp_vin_p vin cal inp vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8 ad=5.8 as=7.25 pd=21.16 ps=26.74
+xinp_mid_n vmid_src cal inp vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=11.16 ps=16.74
+xinp_mid_p vmid_src cal_b inp vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8 ad=5.8 as=7.25 pd=21.16 ps=26.74
 
 * inn: vout in normal use and in follow, vmid in compare
-xinn_out_n vout follow inn vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=5.58 ps=11.16
-xinn_out_p vout compare inn vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=10.58 ps=16.16
-xinn_mid_n vmid compare inn vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=5.58 ps=11.16
-xinn_mid_p vmid follow inn vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=10.58 ps=16.16
+xinn_out_n vout follow inn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=11.16 ps=16.74
+xinn_out_p vout compare inn vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8 ad=5.8 as=7.25 pd=21.16 ps=26.74
+xinn_mid_n vmid compare inn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=11.16 ps=16.74
+xinn_mid_p vmid follow inn vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8 ad=5.8 as=7.25 pd=21.16 ps=26.74
 
 * cmp = nand(vout, cal), with cal at the bottom of the stack
 xcmp_n1 cmp vout cmp_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42

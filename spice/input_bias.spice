@@ -46,8 +46,8 @@ xnd nm nm vss vss sky130_fd_pr__nfet_01v8 w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2
 cwnm nm vss 20f
 
 * returns
-* Each side gets I_N from PMOS returns and gives I_P to NMOS returns, so neither vin's source
-* nor vout carries the adapter's current. Every return is a unit device under its own cascode.
+* Each side gets I_N from PMOS returns and gives I_P to NMOS returns, both less one 5 uA share
+* (below), so neither vin's source nor vout carries the adapter's current. Every return is a unit device under its own cascode.
 * Replica units with their cascodes are held at inp's voltage by a small regulator, which keeps
 * the returns' current right with 0.1 V across them. inn shares inp's gates, because an error
 * there flows from vout.
@@ -102,6 +102,14 @@ xprk gpr vpk npr npr sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58
 * I_N / 2, one unit of the level-shift sinks, so that gpr recovers quickly after a step
 xprs gpr nm nprs vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=7 as=7 pd=52 ps=52
 xrprs nprs vss vss sky130_fd_pr__res_high_po_5p73 l=262
+* a 1.25 uA unit less through every return
+* Near vdd the PMOS returns run in triode, where their error follows the current they carry,
+* so both replicas pass one unit less per return unit. The PMOS unit is mirrored from an nbn
+* copy that matches xnrx, so what the returns give inp still equals what R_LS takes.
+xprx1 gpr vpx vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprx2 gpr vpx vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprxd vpx vpx vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprxs vpx nbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cwgpr gpr vdd 30f
 
 * PMOS return cascode gate, 0.2 V on the returns at the top of their current
@@ -110,8 +118,10 @@ xqpd vqp vqp nqp vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 p
 xqps vqp nbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cwqp vqp vdd 30f
 
-* PMOS clamp level, one cascode drop under 20 kOhm at I_N / 16
-xrpk vdd npk vss sky130_fd_pr__res_high_po_0p35 l=22
+* PMOS clamp level, one cascode drop under 14 kOhm at I_N / 16
+* At 20 kOhm xprk already took part of the replica's current at VDD-0.1 V at fast_hot,
+* which left the regulator up to 2 mV off inp at the top of the range.
+xrpk vdd npk vss sky130_fd_pr__res_high_po_0p35 l=15
 xpkd vpk vpk npk npk sky130_fd_pr__pfet_01v8_lvt w=2.5 l=2 ad=0.73 as=0.73 pd=5.58 ps=5.58
 xpks vpk nm npks vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xrpks npks vss vss sky130_fd_pr__res_high_po_1p41 l=524
@@ -168,6 +178,8 @@ xnrk gnr vnk nnr vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.
 xnrs nnrs vbd nnrd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.3 as=2.3 pd=16.6 ps=16.6
 xrnrs vdd nnrd vss sky130_fd_pr__res_high_po_2p85 l=524
 xnrk2 gnr vcp nnrs vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
+* the matching unit out of gnr
+xnrx gnr nbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cwgnr gnr vss 30f
 
 * NMOS return cascode gate, 0.2 V on the returns

@@ -219,6 +219,11 @@ Three loops then lost their margin at the crossings once they were measured wher
 
 The switch's on-resistance from a 100 Ohm source reaches 295 Ohm at slow_hot at the top of the range on the switch bench, against 269 Ohm in the whole circuit on the loop bench, where the row switch_on_resistance judges it (300 Ohm). The settle and track-start benches, which run through the switch, read 0.16 and 0.057 mV there. The adapter's margin is lowest at slow_hot (57.7 deg at mid-range). These are noted here and not in ``signoff/pending``, because no row is missed.
 
+After the returns change
+------------------------
+
+The returns change of 26 December 2026 (each return a 1.25 uA share less, a later replica clamp, wider mux gates) touches the follower and the return regulators, so their benches were run at the five crossings again, without mismatch, with ``signoff sim benches/crossings.toml`` on the circuit of commit 6110c0e. The follower's worst margin in track is 59.38 deg (slow_passives_low, mid-range), the return regulators' 63.03 deg (fast_hot_low, mid-range, NMOS) and the PMOS regulator's own 66.03 deg (fast_cold, bottom), and the switch's largest on-resistance in track 269.0 Ohm (slow_hot, top). The other benches above were not run at the crossings again.
+
 Compensation spread
 -------------------
 

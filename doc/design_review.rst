@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture (buttrack architecture) was reviewed before any circuit was drawn, and a second reading of it against the specification added four more cases. Each row below gives the failing case, its severity, the fix in the circuit or logic, the run that covers it, and that run's figure at the typical corner, or the reason the case is still open. Figures are transistor simulations of the whole circuit with the input core extracted from its drawn layout and the other blocks as schematics with estimated wire loads (the switch and startup benches simulate the sampling switch and the reference alone, as schematics), from CI's ``signoff run signoff/buttrack.toml`` on a clean clone of main at commit a8307d8 (25 December 2026, SIGNOFF OPEN, 33 of 34 rows met, repeated with the same figure in every row by the run of commit f01e1cd) unless another bench is named (``make BENCH CORNER=...`` runs it alone). Figures of the model bench are the real-number model's, with parameters from that bench's transistor runs at the same corner, and those of the logic and flow benches are Icarus and the routed logic.
+The architecture (buttrack architecture) was reviewed before any circuit was drawn, and a second reading of it against the specification added four more cases. Each row below gives the failing case, its severity, the fix in the circuit or logic, the run that covers it, and that run's figure at the typical corner, or the reason the case is still open. Figures are transistor simulations of the whole circuit with the input core extracted from its drawn layout and the other blocks as schematics with estimated wire loads (the switch and startup benches simulate the sampling switch and the reference alone, as schematics), from CI's ``signoff run signoff/buttrack.toml`` on a clean clone of main at commit 6110c0e (26 December 2026) unless another bench or run is named. That run met every row but trim_drift, which is pending, and the two whole-circuit rows, whose system bench timed out after 20 minutes under CI's full load, so it read SIGNOFF FAIL; the system bench now has 45 minutes, and its figures here are from that bench run alone at typical (``make BENCH CORNER=...`` runs it alone). Figures of the model bench are the real-number model's, with parameters from that bench's transistor runs at the same corner, and those of the logic and flow benches are Icarus and the routed logic.
 
 First review
 ------------
@@ -27,31 +27,31 @@ First review
      - breaks offset_cm and offset_trimmed
      - The sinks carry current over the whole range (at least 9.7 uA at the bottom, at slow_cold) and are two 80 um2 units a side on 15 kOhm. The offset_terms bench prints each term's share of the offset at the input.
      - offset_cm with 20 samples, adapter bench, offset_terms bench
-     - sinks carry 14.0 uA at the bottom (9.7 uA at slow_cold); untrimmed 5.29 mV sigma (30 samples), and offset_trimmed is met (-0.87 to 0.92 mV over 60 samples)
+     - sinks carry 14.0 uA at the bottom (9.7 uA at slow_cold); untrimmed 4.91 mV sigma (30 samples), and offset_trimmed is met (-0.75 to 0.61 mV over 60 samples)
    * - R3
      - The pole of R_LS and the gate capacitance sits inside the loop.
      - breaks phase_margin at fast_hot
      - Cb across each R_LS.
      - loop at every corner, settle residual at 250 ns
-     - phase margin 68.8 deg at least with the switch on (65.3 deg worst, fast_hot, in track at mid-range); settle residual 0.066 mV
+     - phase margin 68.7 deg at least with the switch on (65.1 deg worst, fast_hot, in track at mid-range); settle residual 0.064 mV
    * - R4
      - The trim step follows the tail's overdrive, and steering doubles the unit.
      - shrinks the trim range at slow_cold
      - Units of about 5 nA steered between the pair's gates, each a fixed fraction of the current that VBE plus a PTAT term drive through an R_ref drawn like one R_LS. The trim bench prints step, span and the largest step between adjacent codes at every corner.
      - trim bench
-     - step 0.5175 mV, span 16.56 mV (slow_cold 0.5149 mV and 16.48 mV, fast_hot 0.5200 mV and 16.64 mV); largest adjacent step 0.743 mV over 30 samples (0.799 mV over 20 samples at slow_cold)
+     - step 0.5164 mV, span 16.52 mV (slow_cold 0.5124 mV and 16.40 mV, fast_hot 0.5191 mV and 16.61 mV); largest adjacent step 0.678 mV over 30 samples (0.632 mV over 20 samples at slow_cold)
    * - R5
      - 32 cycles a decision from a rail leave a dead zone of 0.3 to 0.75 mV.
      - breaks offset_trimmed in the real sequence
      - Each decision follows for 8 cycles and compares for 40, at 2 MHz at most.
      - trim bench with the logic's timing, system bench
-     - trimmed offset -0.69 to 0.57 mV over 30 samples; system 0.177 mV
+     - trimmed offset -0.60 to 0.41 mV over 20 samples; system 0.136 mV (system bench alone)
    * - R6
      - Return sources starve within 0.1 V of a rail.
      - hook of up to 1.3 mV in offset_cm
      - Returns injected on the core side of every switch, unit devices under their own cascodes, with a replica unit held at inp's voltage by a regulator.
      - offset_cm and offset_cm_corners, recovery bench
-     - offset_cm 0.18 to 1.47 mV over 20 samples a corner (1.47 mV at slow_cold); without mismatch 0.034 mV at slow_cold and 0.166 mV at fast_hot (offset_cm_corners); recovery 0.042 and 0.144 mV
+     - offset_cm 0.10 to 1.57 mV over 20 samples a corner (1.57 mV at fast_hot); without mismatch 0.027 mV at slow_cold and 0.176 mV at fast_hot (offset_cm_corners); recovery 0.052 and 0.105 mV
    * - R7
      - Power-up and the end of the search leave random or unsettled state.
      - wrong first sample, ready with no search
@@ -63,13 +63,13 @@ First review
      - breaks settling, function and model_match
      - Rd between the gates makes each side a compensated divider.
      - settle at slow_cold
-     - settle at slow_cold 0.313 mV rising, 0.433 mV falling
+     - settle at slow_cold 0.310 mV rising, 0.426 mV falling
    * - R9
      - The adapter loop's mirror pole sits at 6.5 to 9.5 MHz.
      - breaks adapter_margin
      - The sinks are driven from an undegenerated diode.
      - adapter bench at every corner and level
-     - adapter margin 62.3 deg at mid-range, the worst of the corners (62.7 deg at slow_cold, 63.8 deg at fast_hot)
+     - adapter margin 62.4 deg at mid-range, the worst of the corners (62.8 deg at slow_cold, 63.8 deg at fast_hot)
    * - R10
      - A full-scale step drives a gate beyond a rail, over the 1.95 V rating of 1.8 V devices.
      - device rating
@@ -107,13 +107,13 @@ Second review
      - breaks offset_trimmed over temperature
      - Fixed with F3 below: the units are steered between the pair's gates and set from VBE plus a PTAT correction. The case is kept as two rows of the project's own, trim_step and trim_range, and the drift as trim_drift.
      - trim bench step and range at every corner
-     - step 0.5149 / 0.5175 / 0.5200 mV and span 16.48 / 16.56 / 16.64 mV at slow_cold / typical / fast_hot (own rows trim_step and trim_range, met); trim_drift 1.41 mV worst over 20 samples, 2 above 1 mV, pending
+     - step 0.5124 / 0.5164 / 0.5191 mV and span 16.40 / 16.52 / 16.61 mV at slow_cold / typical / fast_hot (own rows trim_step and trim_range, met); trim_drift 1.32 mV worst over 20 samples, 1 above 1 mV, pending
    * - S2
      - On a falling step the NMOS sink conducts in reverse and leaves a slow tail set by R_LS Cb.
      - breaks settling
      - R_LS Cb of 25 ns (first 0.25 pF on 100 kOhm, now 0.5 pF on 50 kOhm, F1), and Rd (0.35 by 100 um) compensating the divider.
      - settle bench, falling edge
-     - falling step 0.066 mV at 250 ns, 0.433 mV at slow_cold (4.9 mV at typical with the first 60 ns Cb network)
+     - falling step 0.064 mV at 250 ns, 0.426 mV at slow_cold (4.9 mV at typical with the first 60 ns Cb network)
    * - S3
      - A start pulse that ends before bias_ok rises is lost.
      - ready never rises
@@ -125,7 +125,7 @@ Second review
      - possible ringing at the ends of the range
      - Compensated regulators whose outputs are stopped near their working range while the input sits at a rail.
      - returns bench (row return_margin) and recovery bench (row recovery) at every corner
-     - return margin 67.3 deg at mid-range (62.8 deg worst, fast_hot, 63.1 deg over the crossings); recovery 0.042 and 0.144 mV
+     - return margin 67.2 deg at mid-range (62.7 deg worst, fast_hot, 63.0 deg over the crossings); recovery 0.052 and 0.105 mV
 
 Review of the first circuit
 ---------------------------
@@ -147,43 +147,43 @@ The first whole circuit was reviewed as a netlist and as waveforms at the three 
      - breaks offset_trimmed
      - The pair is 80 um2 a side. For a fixed R_LS Cb the pair's term falls only as the square root of the shift current, so R_LS was halved (50 kOhm), Cb halved (0.5 pF) and the shift current doubled, which the 400 uA row just allows. The fold load is longer, degenerated and cascoded, and every offset term has its own line on the offset_terms bench. The divider grew to 2.06 with the drawn gate capacitance, which is what keeps the spread above the 3 mV stretch target.
      - offset_terms bench at every corner, trim bench (untrimmed sigma)
-     - 5.29 mV sigma at typical (30 samples, stretch row offset_sigma, missed), 5.57 and 5.52 mV sigma at slow_cold and fast_hot (20 samples, untrimmed readings of the trim bench); every sample trims to within 1 mV (worst 0.92 mV, fast_hot)
+     - 4.91 mV sigma at typical (30 samples, stretch row offset_sigma, missed), 4.98 and 4.91 mV sigma at slow_cold and fast_hot (20 samples, untrimmed readings of the trim bench); every sample trims to within 1 mV (worst 0.75 mV, slow_cold)
    * - F2
      - No headroom for more degeneration in the adapter at slow_cold, and the gate sources at their edge at ff, 125 C, 1.7 V.
      - breaks offset_cm and settling near the top of the range
      - Area in place of degeneration: sinks of two 80 um2 units a side on 15 kOhm, gate sources of four units a side. The adapter bench prints the mirror node, the sink current and the tail, gate-source, cascode and sink voltages.
      - adapter bench at every corner and at the crossings, level 1
-     - at the top of the range at slow_cold the mirror node is at 1.00 V, the sinks carry 31.9 uA, the tail keeps 0.40 V, the gate sources 0.16 V and the sinks 0.26 V; at fast_hot the gate sources keep 0.28 V; adapter margin at least 62.3 deg over the corners (typical, mid-range) and 57.8 deg over the crossings
+     - at the top of the range at slow_cold the mirror node is at 1.00 V, the sinks carry 31.9 uA, the tail keeps 0.40 V, the gate sources 0.16 V and the sinks 0.26 V; at fast_hot the gate sources keep 0.28 V; adapter margin at least 62.4 deg over the corners (typical, mid-range) and 57.8 deg over the crossings (commit a8307d8)
    * - F3
      - Trim step 0.34 to 0.86 mV and range 11 to 27 mV over the corners, drift from cold to hot, and the DAC's mismatch not simulated (m=).
      - breaks trim_step, trim_range and offset_trimmed
      - Units steered between the pair's gates from VBE plus a PTAT correction across four R_LS segments, repeated unit instances, and a 1 kOhm resistor in the cal path so that the search sees the returns' input current as the signal does.
      - trim bench at every corner (step, span, largest adjacent step), trim_drift bench
-     - step 0.5175 / 0.5149 / 0.5200 mV and span 16.56 / 16.48 / 16.64 mV at typical / slow_cold / fast_hot; largest step between adjacent codes 0.799 mV (1.52 steps, slow_cold, 20 samples); trim_drift 1.41 mV worst, 2 of 20 samples above 1 mV, listed in signoff/pending
+     - step 0.5164 / 0.5124 / 0.5191 mV and span 16.52 / 16.40 / 16.61 mV at typical / slow_cold / fast_hot; largest step between adjacent codes 0.678 mV (1.31 steps, typical, 30 samples); trim_drift 1.32 mV worst, 1 of 20 samples above 1 mV, listed in signoff/pending
    * - F4
      - The first stage leaves saturation while the output slews at slow_cold, so the output overshoots by 140 mV and 0.85 mV is left at 250 ns.
      - breaks settling and function at slow_cold
      - A small copy of the output device watches o1 and feeds the fold cascode while the output device is nearly off, so o1 and the summing nodes stay up.
      - settle bench at slow_cold, both edges, with the lowest summing-node and o1 voltages
-     - at slow_cold 0.313 mV rising and 0.433 mV falling at 250 ns; o1 stays at or above 0.56 V and the summing nodes at or above 0.15 V (0.20 V on the rising step); overshoot 1.1 mV; function 0.177 / 0.702 / 0.320 mV at typical / slow_cold / fast_hot
+     - at slow_cold 0.310 mV rising and 0.426 mV falling at 250 ns; o1 stays at or above 0.56 V and the summing nodes at or above 0.15 V (0.20 V on the rising step); overshoot 1.1 mV; function 0.136 mV at typical (system bench alone), slow_cold and fast_hot not read in the CI run (time-out)
    * - F5
      - Loop gain of 46 and 48 dB at the ends of the range at fast_hot, so offset_cm read 4.0 to 4.7 mV there.
      - breaks offset_cm at fast_hot
      - Cascoded, degenerated fold load and an output stage wide enough to stay near saturation 0.1 V from a rail. A row of our own, offset_cm_corners, judges offset_cm at slow_cold and fast_hot without mismatch.
      - loop bench (DC gain at both ends), offset_cm bench
-     - DC gain at 0.1 V and VDD-0.1 V with the switch on: 59.2 and 57.0 dB at fast_hot, 77.9 and 74.5 dB at slow_cold (82.3 and 80.5 dB at mid-range); offset_cm_corners 0.166 mV at fast_hot and 0.034 mV at slow_cold
+     - DC gain at 0.1 V and VDD-0.1 V with the switch on: 59.7 and 58.0 dB at fast_hot, 78.1 and 75.4 dB at slow_cold (82.3 and 80.6 dB at mid-range); offset_cm_corners 0.176 mV at fast_hot and 0.027 mV at slow_cold
    * - F6
      - Cascoded mirror returns leave saturation at the ends of the range, and regulated returns could wind up at a rail.
      - breaks offset_cm; slow recovery from a rail
      - Regulated returns from unit devices, with a clamped replica and stopped regulator outputs. The returns bench measures each regulator's loop (row return_margin), and the recovery bench steps from a rail through 1 kOhm (row recovery).
      - offset_cm with 20 samples, returns and recovery benches at every corner
-     - return_margin 62.8 deg worst (fast_hot, mid-range); recovery 0.76 mV worst (slow_cold, VDD to 0.1 V) and 0.47 mV from 0 V to VDD-0.1 V; offset_cm 0.18 to 1.47 mV over 20 samples a corner (1.47 mV at slow_cold)
+     - return_margin 62.7 deg worst (fast_hot, mid-range); recovery 0.61 mV worst (slow_cold, VDD to 0.1 V) and 0.52 mV from 0 V to VDD-0.1 V; offset_cm 0.10 to 1.57 mV over 20 samples a corner (1.57 mV at fast_hot)
    * - F7
      - A booster device sees 2.07 V, the pedestal varies by 1.67 mV at fast_hot, and the boost decays in a long track at the top of the range.
      - device rating, breaks pedestal and the held value
      - Thick-oxide devices where the booster's nodes move by VDD against each other, a slowed sample edge, a bottom-plate capacitor and compensation devices sized with the buffer in front, and a long recharge device.
      - switch, pedestal and long_track benches at every corner, switch bench at the crossings
-     - 1.8 V devices 1.83 / 1.79 / 1.92 V at typical / slow_cold / fast_hot (1.91 V at fast_passives_high, crossings); thick-oxide devices 1.98 V at most; pedestal 0.32 / 0.53 / 0.59 mV; long track 0.578 mV and a boost of 1.46 V worst (slow_cold, first track after power-up)
+     - 1.8 V devices 1.83 / 1.79 / 1.92 V at typical / slow_cold / fast_hot (1.91 V at fast_passives_high, crossings); thick-oxide devices 1.98 V at most; pedestal 0.33 / 0.56 / 0.57 mV; long track 0.567 mV and a boost of 1.46 V worst (slow_cold, first track after power-up)
    * - F8
      - Resistors at widths that the kit's generators cannot draw.
      - the core cannot be drawn
@@ -195,13 +195,13 @@ The first whole circuit was reviewed as a netlist and as waveforms at the three 
      - erodes the SNDR margin
      - Kept in view while the offset was cut. The noise bench runs .noise at vout in track at mid-range and prints each block's share and the kT/C of the hold capacitor.
      - noise bench (``make noise CORNER=...``), outside CI
-     - 0.59 mV rms at typical, 0.51 mV at slow_cold, 0.68 mV at fast_hot (gain stage 50 to 62 % of the power, input core 26 to 41 %), kT/C 0.04 to 0.05 mV (noise bench at the three corners on commit a8307d8); SNDR 57.44 dB at worst (fast_hot) on the model bench
+     - 0.59 mV rms at typical, 0.51 mV at slow_cold, 0.68 mV at fast_hot (gain stage 50 to 62 % of the power, input core 26 to 41 %), kT/C 0.04 to 0.05 mV (noise bench at the three corners on commit a8307d8); SNDR 57.50 dB at worst (fast_hot) on the model bench
    * - L1
      - A 100 ns start between clock edges is missed, and a track already high as ready rises converts a vhold that was never tracked.
      - breaks function for some controllers
      - The rising edge of start sets a request flop of its own, which the clk domain clears once its synchronised copy is high, so a start pulse of any width is acted on. ready low clears the switch's arming flop, so after every search, and not only after reset, the switch first closes on a rising trk that comes after ready (Start capture and the first sample, below).
      - logic bench (rows logic_bench and logic_reset), system bench
-     - logic bench 0 failures over 287 checks, 0 unknown outputs; system 0.177 mV, ready at 244.25 us, code 30
+     - logic bench 0 failures over 287 checks, 0 unknown outputs; system 0.136 mV, ready at 244.25 us, code 30 (system bench alone)
 
 Review of the changed architecture
 ----------------------------------
@@ -226,7 +226,7 @@ The architecture as built (buttrack architecture as built) was given, with the s
      - At VDD-0.1 V and 1.9 V the level-shift sinks carry about 44 uA with their drains near vc.
      - erodes a margin
      - adapter bench at level 1, which prints the sinks' VDS, at every corner and crossing
-     - At VDD-0.1 V the sinks carry 50.5 uA with 0.34 V across them at fast_hot and 31.9 uA with 0.26 V at slow_cold; the lowest over the crossings is 0.15 V. The adapter's margin stays at 62.3 deg or more over the corners and 57.8 deg over the crossings. The sinks remain the adapter's tightest devices.
+     - At VDD-0.1 V the sinks carry 50.5 uA with 0.34 V across them at fast_hot and 31.9 uA with 0.26 V at slow_cold; the lowest over the crossings is 0.15 V. The adapter's margin stays at 62.4 deg or more over the corners and 57.8 deg over the crossings (commit a8307d8). The sinks remain the adapter's tightest devices.
    * - V3
      - Rd over R_LS and Cg over Cb drift apart at a corner and leave a doublet inside the loop.
      - erodes settling and model_match
@@ -241,22 +241,22 @@ The architecture as built (buttrack architecture as built) was given, with the s
      - The search trims on the mid-supply divider but the signal comes through the 1 kOhm source, so the returns' input current and the search's residual add up near 1 mV.
      - erodes offset_trimmed
      - trim bench with 20 samples at every corner
-     - Found on the same runs before this review: the cal path now has its own 1 kOhm in front of inp. offset_trimmed reads -0.87 to 0.92 mV over 20 samples at each corner (worst 0.92 mV, fast_hot).
+     - Found on the same runs before this review: the cal path now has its own 1 kOhm in front of inp. offset_trimmed reads -0.75 to 0.61 mV over 20 samples at each corner (worst 0.75 mV, slow_cold).
    * - V6
      - The supply current rises by about 45 uA from mid-supply to the top of the range.
      - erodes the 400 uA row
      - supply bench, which averages over the 1 MS/s cycle of the row; a sweep of the input was not run
-     - The supply bench holds the input at VDD-0.1 V, where the adapter carries the most, and reads 395.6 uA at typical against 400 uA, averaged over whole cycles once the trim DAC's unit line has settled. The margin is 1.1 %.
+     - The supply bench holds the input at VDD-0.1 V, where the adapter carries the most, and reads 386.4 uA at typical against 400 uA, averaged over whole cycles once the trim DAC's unit line has settled. The margin is 3.4 %.
    * - V7
      - Adapter current noise through R_LS, doubled by the divider, at 125 C.
      - erodes SNDR
      - noise bench
-     - 0.68 mV rms at fast_hot, of which the input core is 41 % and the gain stage 50 %; with the model's own .noise run (0.677 mV held at fast_hot) the SNDR reads 57.44 dB against 52 dB (model bench)
+     - 0.68 mV rms at fast_hot, of which the input core is 41 % and the gain stage 50 %; with the model's own .noise run (0.672 mV held at fast_hot) the SNDR reads 57.50 dB against 52 dB (model bench)
    * - V8
      - Droop with the input moving during hold, the thick-oxide booster at 1.7 V and cold, and 1.93 V on a 1.8 V device.
      - erodes margins
      - droop bench (held value at one end while the input sits at the other, 125 C), switch bench at the corners and crossings
-     - droop 0.07 mV worst (fast_hot, top of the range held while the input sits at the bottom, 125 C); the switch's 1.8 V devices 1.92 V at fast_hot and 1.91 V at fast_passives_high; at slow_cold, 1.7 V and -40 C the long track holds 0.578 mV with 1.46 V of boost.
+     - droop 0.07 mV worst (fast_hot, top of the range held while the input sits at the bottom, 125 C); the switch's 1.8 V devices 1.92 V at fast_hot and 1.91 V at fast_passives_high; at slow_cold, 1.7 V and -40 C the long track holds 0.567 mV with 1.46 V of boost.
 
 Start capture and the first sample
 ----------------------------------
@@ -353,23 +353,23 @@ The model (Real-number model, in the project's documents) was read against the t
      - The trim DAC's reference takes 60 to 90 us from a supply ramp to reach its full current (1.8 pF on its loop, cells of 0.23 uA), while the 64-cycle hold-off ended 33 us after the ramp at 2 MHz. The first decision, at the major carry, was taken with the DAC at a fraction of its current, so it could be off by about 0.3 mV. The trim bench starts from a DC operating point and never showed it, and the review's case V4 had found no sign of it on the system bench.
      - erodes offset_trimmed in the real sequence
      - The hold-off is 192 cycles (96 us at 2 MHz), and the trim, trim_drift and system benches follow it. The offset_cm bench now starts from the operating point, where the trim reference already has its current (Design failures, Trim reference slower than the hold-off, and Offset staircase from the operating point).
-     - model bench's block run from a supply ramp, reading from 110 us; system bench ready at 244.25 us, code 30, 0.177 mV at typical
+     - model bench's block run from a supply ramp, reading from 110 us; system bench ready at 244.25 us, code 30, 0.136 mV at typical (system bench alone)
    * - M2
      - The model carries two poles and slewing. At slow_cold the transistors hold a large-signal tail of 0.31 mV (rising) and 0.43 mV (falling) 250 ns after the 1.4 V step, which decays to 0.01 mV by 400 ns, while a 20 mV step holds only 0.02 mV equivalent at 250 ns.
      - thin margin on model_match
      - None. The tail is the adapter's recovery from the step, not a linear pole, so a small-signal fit can't carry it, and fitting it to the same 1.4 V step would make the row compare the model with itself. The match row holds it.
-     - model bench: settle_difference 0.433 mV at slow_cold (falling) against 0.5 mV, 0.066 mV at typical
+     - model bench: settle_difference 0.426 mV at slow_cold (falling) against 0.5 mV, 0.064 mV at typical
    * - M3
      - The noise in the SNDR row is an estimate, since ngspice has no periodic noise analysis and devices are silent in a transient.
      - the row rests on an estimate
      - The model bench runs .noise at vout in track at mid-range at each corner and adds the kT/C of 2 pF. The model draws that rms once at each opening of the switch, from a seeded generator. The SNDR without noise is printed too, so distortion can be told from noise.
-     - model bench: SNDR 58.66 / 59.87 / 57.44 dB with noise and 79.22 / 74.69 / 75.37 dB without at typical / slow_cold / fast_hot; held noise 0.591 / 0.508 / 0.677 mV rms
+     - model bench: SNDR 58.83 / 60.07 / 57.50 dB with noise and 79.82 / 75.79 / 75.14 dB without at typical / slow_cold / fast_hot; held noise 0.580 / 0.498 / 0.672 mV rms
 
    * - M4
      - The first model clipped vout's own speed at the slew rate, so it left the step at once and stood 94 mV nearer the final value than the transistors 25 ns into the falling step at slow_cold.
      - the model's shape before 250 ns
      - The model now slews its integrator and reaches vout through the second pole, as the two-stage amplifier does (Real-number model, Equations). It stands 1022 mV from the final value at 25 ns against 978 mV on the transistors, still undershoots by about 20 mV near 90 ns and lacks the adapter's 9 mV bump near 125 ns. The settled error at 250 ns does not change.
-     - model bench and the settle bench's waveform at slow_cold, falling, on the circuit with Cc at 19 um; model_match now 0.433 mV
+     - model bench and the settle bench's waveform at slow_cold, falling, on the circuit with Cc at 19 um; model_match now 0.426 mV
    * - M5
      - M1 was fixed in the logic, not where it starts. The slow node is vbu, the gate line of the DAC's 21 diode cells and 65 unit cells (32 um2 each). It starts at vdd, and the 0.1 uA of xn2 pulls it down to 0.62 V at about 17 mV/us (about 6 pF), so the units conduct only after 60 to 70 us at slow_cold. The reference loop itself (vg, R_ref) settles within 5 us.
      - trim time
@@ -408,7 +408,7 @@ Each block changed since the review of the first circuit was read once more as a
    * - cal_mux
      - trim, slow_cold
      - In cal the mid-supply divider sits 24 to 51 mV above VDD/2 (0.874 to 0.901 V), because about 0.6 uA of the returns' net current from the two inputs flows into its 86 kOhm. In normal use at VDD/2 the input's transmission gate is only weakly on (NMOS 0.04 V and PMOS 0.12 V of overdrive), so its resistance adds to the source's. The cal path has the same gate and its own 1 kOhm, so the search sees the same drop.
-     - The search trims at a common mode up to 51 mV above the one at which offset_trimmed is read. offset_trimmed (-0.80 to 0.45 mV at slow_cold) and offset_cm (0.034 mV after the line at slow_cold without mismatch) show that this costs nothing measurable.
+     - The search trims at a common mode up to 51 mV above the one at which offset_trimmed is read. offset_trimmed (-0.75 to 0.32 mV at slow_cold) and offset_cm (0.027 mV after the line at slow_cold without mismatch) show that this costs nothing measurable.
 
 Operating points after the loop changes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -458,7 +458,7 @@ With every binding row met at the three corners, the whole circuit was read as n
      - The search nulls vout against vmid, and the switch then adds its pedestal, so the held value that the ADC converts carries the pedestal's mean after the trim (about -1.2 to -4.6 mV in the review's reading).
      - breaks the offset that the ADC sees
      - Not fixed yet. The held offset needs a search that includes the pedestal or a switch that cancels its mean, and a row of its own (held offset after a hold at mid-supply, with mismatch). It is the next work on the offset, together with G2 and the trim drift.
-     - pedestal bench prints each level's pedestal: -1.96 to -3.92 mV over the range and the corners; no held-offset row yet
+     - pedestal bench prints each level's pedestal: -2.04 to -4.01 mV over the range and the corners; no held-offset row yet
    * - G2
      - The returns leave about 1 uA sigma on inp, and the cal path builds 1 kOhm into the search, so the trim is right only for a 1 kOhm source.
      - the trim holds for one source resistance
@@ -468,24 +468,24 @@ With every binding row met at the three corners, the whole circuit was read as n
      - Three loops were checked where they are not worst: the follower with its switch barely on, the return regulators at the low-passive crossings, and the trim reference, never.
      - breaks phase_margin, return_margin and an unmeasured loop at the crossings
      - The loop bench tracks into the 2 pF and holds the switch's gate at the boost it built, and prints the on-resistance (own row switch_on_resistance, 300 Ohm). Cc is 20 um on 18 um of Rz. The PMOS regulator's MIM has a resistor in series. The trim reference has its own bench and row (reference_margin), and a narrower pair, a longer tail and a wider low-Vt driver (Design failures, Follower margin at the crossings with the switch on, Return regulator margin at the crossings with the passives low, Trim reference loop without a margin).
-     - loop, returns and reference benches at every corner and crossing: follower 65.3 deg worst at the corners (fast_hot, track, mid-range), 59.1 deg at the crossings (slow_passives_low, track, mid-range); returns 62.78 deg (fast_hot), 63.1 deg at the crossings (fast_hot_low); reference 62.61 deg (fast_hot), 62.8 deg at the crossings (fast_hot_low); on-resistance 192 Ohm worst at the corners (fast_hot, top of the range), 269 Ohm at the crossings (slow_hot)
+     - loop, returns and reference benches at every corner and crossing: follower 65.1 deg worst at the corners (fast_hot, track, mid-range), 59.4 deg at the crossings (slow_passives_low, track, mid-range); returns 62.73 deg (fast_hot), 63.0 deg at the crossings (fast_hot_low); reference 62.61 deg (fast_hot), 62.8 deg at the crossings (fast_hot_low, commit a8307d8); on-resistance 192 Ohm worst at the corners (fast_hot, top of the range), 269 Ohm at the crossings (slow_hot)
    * - G4
      - With Cc at 20 um and Rz at 14 um the output stood at 0.84 V with the input at the top before the settle bench's falling step at slow_cold, and the cause was not found.
      - a power-up state one step from the chosen compensation
      - Reproduced on the settle bench as it then stood. No loop held the amplifier: vout, o1 and both gates were at their working levels from 3 us on. vhold stood at 0.84 V, because that bench tracked from power-up without a hold, and the bootstrap then builds up only slowly through chg_ct and snaps through microseconds later with a small change of Cc (Design failures, Power-up state with Cc at 20 um). The logic holds sample low through reset and the search, so every track follows a hold that charges the capacitor, and the settle bench does the same.
-     - settle bench with 10 mismatch samples at slow_cold (own row settling_mismatch): 0.092 to 0.769 mV, with vhold at the input before every step; ``make compensation_spread`` with Cc and Rz 15 % off in four combinations at the three corners: at most 0.483 mV (Crossings, Compensation spread)
+     - settle bench with 10 mismatch samples at slow_cold (own row settling_mismatch): 0.002 to 0.804 mV; ``make compensation_spread`` with Cc and Rz 15 % off in four combinations at the three corners: at most 0.483 mV (Crossings, Compensation spread)
    * - G5
      - The model copies vout to vhold when sample rises, so it hides the kickback at the start of a track, and model_match compares only one time on one step.
      - the model's fidelity for chip simulation
      - Not fixed yet. The track-start bench now measures the kick on transistors (own row track_start), which gives the model a figure to follow when it carries the switch's resistance and charge sharing.
-     - track_start bench: 0.072 mV worst (slow_cold, rising) 250 ns into the track
+     - track_start bench: 0.069 mV worst (slow_cold, rising) 250 ns into the track
    * - G6
      - chg_ct leaks the boost away in a track longer than 20 us at the top of the range, and the datasheet states no longest track.
      - a slower mode would track for longer
      - Not fixed yet. It comes with the low-power mode, whose longer tracks set the longest track that the datasheet must state.
      - long_track bench at 20 us: boost 1.46 V at slow_cold
 
-Two cases that the review checked and found in order now have benches of their own. The track-start bench moves the input by 1.4 V in the middle of a hold at 1 MS/s and reads the error 250 ns into the next track (own row track_start, 0.072 mV worst at slow_cold) and the largest voltage across the switch's 1.8 V devices around that track (own row track_start_device_voltage, 1.91 V at fast_hot). The supply bench now starts from the operating point, where the trim DAC's unit line already has its final current, and averages whole 1 MS/s cycles once the line, the boost and vhold repeat from cycle to cycle. It fails if they do not. It reads 395.6 uA at typical. On the circuit before the compensation changes of G3 it read 396.15 uA, the same as a run from a supply ramp between 100 and 110 us, while that run read 395.68 uA at 16 to 20 us, where the old bench read it.
+Two cases that the review checked and found in order now have benches of their own. The track-start bench moves the input by 1.4 V in the middle of a hold at 1 MS/s and reads the error 250 ns into the next track (own row track_start, 0.069 mV worst at slow_cold) and the largest voltage across the switch's 1.8 V devices around that track (own row track_start_device_voltage, 1.91 V at fast_hot). The supply bench now starts from the operating point, where the trim DAC's unit line already has its final current, and averages whole 1 MS/s cycles once the line, the boost and vhold repeat from cycle to cycle. It fails if they do not. It reads 386.4 uA at typical. On the circuit before the compensation changes of G3 it read 396.15 uA, the same as a run from a supply ramp between 100 and 110 us, while that run read 395.68 uA at 16 to 20 us, where the old bench read it.
 
 Findings after the crossings review
 -----------------------------------

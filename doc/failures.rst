@@ -271,7 +271,7 @@ The fix takes the offset's effect down where it arises, in the current that the 
 - With less current in the replica, the clamp device xprk took part of it at VDD-0.1 V at fast_hot, and the regulator lost its gain there. In sample 3 of the run below the replica then fell from 0.7 to 2.7 mV below inp between the last two levels. The clamp's resistor is now about 14 kOhm instead of 20 kOhm.
 - The returns leave a current of up to about 2.5 uA on inp that is constant over the range. The mux gate that it flows through changes its resistance from about 85 to 270 Ohm over the range at fast_hot, which bent the error by up to 0.6 mV. The mux gates are now twice as wide, on both inputs.
 
-Over 100 samples at fast_hot the returns change alone read at most 1.77 mV, and the four worst samples read 1.34 to 1.57 mV with the wide gates. A larger regulator (twice the current, four times the pair, twice the loads and mirror, twice Cc) brought the tail down as well, but it overshot on recovery from VDD (5.1 mV at typical) and was not kept, and four times the pair alone took off only about 0.1 mV. The offset_cm rows now read at most 1.57 mV over 60 samples at the three corners and over the 62 samples at fast_hot, 0.18 mV without mismatch at fast_hot, and recovery at most 0.61 mV (``signoff sim``, each bench alone).
+Over 100 samples at fast_hot the returns change alone read at most 1.77 mV, and the four worst samples read 1.34 to 1.57 mV with the wide gates. A larger regulator (twice the current, four times the pair, twice the loads and mirror, twice Cc) brought the tail down as well, but it overshot on recovery from VDD (5.1 mV at typical) and was not kept, and four times the pair alone took off only about 0.1 mV. In CI's run of commit 6110c0e the offset_cm rows read at most 1.57 mV over 60 samples at the three corners and over the 62 samples at fast_hot, and 0.176 mV without mismatch at fast_hot. Recovery reads at most 0.61 mV, the return regulators at least 62.7 deg, and the supply 386.4 uA.
 
 Offset staircase from the operating point
 -----------------------------------------

@@ -43,31 +43,31 @@ start is captured on its own rising edge, so a pulse of any width is served, eve
 
 ## Results
 
-Every figure below comes from CI's sign-off run of 25 December 2026 on a clean clone of main at commit a8307d8 (SIGNOFF OPEN, 33 of 34 rows met, the one miss on the pending list), unless the row says otherwise, and so do the curves. The last CI run of the same day, on commit f01e1cd, gave the same figure in every row. The corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.9 V, 125 C, resistors and capacitors low). For rows with several cases (edges, levels, ramps) each corner's column gives its worst case. Mismatch rows give the spread over their samples. The source column says what was simulated. In the whole circuit the input core is extracted from its drawn layout (1393 fF of wiring) and the other blocks are schematics with estimated wire loads. The startup and switch benches simulate the reference and the sampling switch alone, as schematics. A row that is not met, or a part that is not built yet, stands on the project's pending list with its reason.
+Every figure below comes from CI's sign-off run of 26 December 2026 on a clean clone of main at commit 6110c0e, unless the row says otherwise, and so do the curves. That run met every row but trim_drift, which is on the pending list, and the two whole-circuit rows, whose system bench had not finished within its 20-minute time-out under CI's full load, so it read SIGNOFF FAIL. The system bench now has 45 minutes on the same circuit, and the whole-circuit figures are from that bench run alone at typical. The corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.9 V, 125 C, resistors and capacitors low). For rows with several cases (edges, levels, ramps) each corner's column gives its worst case. Mismatch rows give the spread over their samples. The source column says what was simulated. In the whole circuit the input core is extracted from its drawn layout (1393 fF of wiring) and the other blocks are schematics with estimated wire loads. The startup and switch benches simulate the reference and the sampling switch alone, as schematics. A row that is not met, or a part that is not built yet, stands on the project's pending list with its reason.
 
 ### Rows of the specification
 
 | row | limit | typical | slow_cold | fast_hot | source | run | status |
 |---|---|---|---|---|---|---|---|
-| settling, 250 ns after a 1.4 V step centred on VDD/2 into 2 pF | at most 1 mV | 0.066 mV (falling) | 0.433 mV (falling) | 0.033 mV (falling) | whole circuit, core extracted | settle, 25 Dec 2026 | met |
-| offset after trim, mid-supply, 20 samples a corner | within 1 mV | -0.69 to 0.48 mV | -0.87 to 0.42 mV | -0.35 to 0.92 mV | whole circuit, core extracted | trim, 25 Dec 2026 | met |
-| offset over the input range after the best-fit line, 20 samples a corner | at most 2 mV p-p | 0.18 to 0.95 mV | 0.20 to 1.47 mV | 0.32 to 1.38 mV | whole circuit, core extracted | offset_cm, 25 Dec 2026 | met |
-| phase margin, track with the switch on and hold, bottom, middle and top | at least 55 deg | 68.8 deg (track, middle) | 69.4 deg (track, middle) | 65.3 deg (track, middle) | whole circuit, core extracted | loop, 25 Dec 2026 | met |
-| hold pedestal variation over the input range | at most 1 mV | 0.32 mV | 0.53 mV | 0.59 mV | whole circuit, core extracted | pedestal, 25 Dec 2026 | met |
-| droop in 1 us at 125 C | at most 1 mV | 0.041 mV | 0.055 mV | 0.070 mV | whole circuit, core extracted | droop, 25 Dec 2026 | met |
-| supply current | at most 400 uA | 395.6 uA | not judged | not judged | whole circuit, core extracted | supply, 25 Dec 2026 | met |
-| SNDR, 1.4 V p-p tone near 490 kHz at 1 MS/s | at least 52 dB | 58.66 dB | 59.87 dB | 57.44 dB | model, parameters from the corner's block runs (core extracted) | model, 25 Dec 2026 | met |
-| offset before trim (stretch) | sigma at most 3 mV | 5.29 mV sigma (30 samples) | 5.57 mV sigma (20 samples, not judged) | 5.52 mV sigma (20 samples, not judged) | whole circuit, core extracted | trim, 25 Dec 2026 | missed (stretch) |
-| adapter loop margin, bottom, middle and top | at least 55 deg | 62.3 deg (middle) | 62.7 deg (middle) | 63.8 deg (middle) | whole circuit, core extracted | adapter, 25 Dec 2026 | met |
-| whole circuit at typical | at most 1 mV | 0.177 mV | | | whole circuit, core extracted | system, 25 Dec 2026 | met |
-| whole circuit at every corner | at most 1 mV | 0.177 mV | 0.702 mV | 0.320 mV | whole circuit, core extracted | system, 25 Dec 2026 | met |
-| reference start-up, 1 us and 1 ms supply ramps | at most 20 us | 0.26 us (1 us ramp) | 0.49 us (1 us ramp) | 0.22 us (1 us ramp) | schematic (reference alone) | startup, 25 Dec 2026 | met |
-| model against transistors, settled error at 250 ns | at most 0.5 mV | 0.066 mV (falling) | 0.433 mV (falling) | 0.033 mV (falling) | model against the whole circuit, core extracted | model, 25 Dec 2026 | met |
-| logic bench failures | 0 | 0 of 287 checks | | | logic and model in Icarus | logic, 25 Dec 2026 | met |
-| unknown outputs after reset in Icarus | 0 | 0 | | | logic in Icarus | logic, 25 Dec 2026 | met |
-| setup slack, slow and fast corners with 5 % derate | at least 0 ns | 2.629 ns (slow; 4.189 ns fast) | | | routed logic, sky130hd | flow, 25 Dec 2026 | met |
-| hold slack, slow and fast corners with 5 % derate | at least 0 ns | 0.105 ns (fast; 0.437 ns slow) | | | routed logic, sky130hd | flow, 25 Dec 2026 | met |
-| routing and DRC violations | 0 | 0 (0 DRC, 0 antenna nets) | | | routed logic, sky130hd | flow, 25 Dec 2026 | met |
+| settling, 250 ns after a 1.4 V step centred on VDD/2 into 2 pF | at most 1 mV | 0.064 mV (falling) | 0.426 mV (falling) | 0.035 mV (falling) | whole circuit, core extracted | settle, 26 Dec 2026 | met |
+| offset after trim, mid-supply, 20 samples a corner | within 1 mV | -0.60 to 0.41 mV | -0.75 to 0.32 mV | -0.55 to 0.61 mV | whole circuit, core extracted | trim, 26 Dec 2026 | met |
+| offset over the input range after the best-fit line, 20 samples a corner | at most 2 mV p-p | 0.10 to 0.80 mV | 0.15 to 0.87 mV | 0.15 to 1.57 mV | whole circuit, core extracted | offset_cm, 26 Dec 2026 | met |
+| phase margin, track with the switch on and hold, bottom, middle and top | at least 55 deg | 68.7 deg (track, middle) | 69.6 deg (track, middle) | 65.1 deg (track, middle) | whole circuit, core extracted | loop, 26 Dec 2026 | met |
+| hold pedestal variation over the input range | at most 1 mV | 0.33 mV | 0.56 mV | 0.57 mV | whole circuit, core extracted | pedestal, 26 Dec 2026 | met |
+| droop in 1 us at 125 C | at most 1 mV | 0.042 mV | 0.060 mV | 0.070 mV | whole circuit, core extracted | droop, 26 Dec 2026 | met |
+| supply current | at most 400 uA | 386.4 uA | not judged | not judged | whole circuit, core extracted | supply, 26 Dec 2026 | met |
+| SNDR, 1.4 V p-p tone near 490 kHz at 1 MS/s | at least 52 dB | 58.83 dB | 60.07 dB | 57.50 dB | model, parameters from the corner's block runs (core extracted) | model, 26 Dec 2026 | met |
+| offset before trim (stretch) | sigma at most 3 mV | 4.91 mV sigma (30 samples) | 4.98 mV sigma (20 samples, not judged) | 4.91 mV sigma (20 samples, not judged) | whole circuit, core extracted | trim, 26 Dec 2026 | missed (stretch) |
+| adapter loop margin, bottom, middle and top | at least 55 deg | 62.4 deg (middle) | 62.8 deg (middle) | 63.8 deg (middle) | whole circuit, core extracted | adapter, 26 Dec 2026 | met |
+| whole circuit at typical | at most 1 mV | 0.136 mV (system bench alone) |  |  | whole circuit, core extracted | system, 26 Dec 2026 | time-out in the CI run |
+| whole circuit at every corner | at most 1 mV | 0.136 mV (system bench alone) | not read yet | not read yet | whole circuit, core extracted | system, 26 Dec 2026 | time-out in the CI run |
+| reference start-up, 1 us and 1 ms supply ramps | at most 20 us | 0.26 us (1 us ramp) | 0.49 us (1 us ramp) | 0.22 us (1 us ramp) | schematic (reference alone) | startup, 26 Dec 2026 | met |
+| model against transistors, settled error at 250 ns | at most 0.5 mV | 0.064 mV (falling) | 0.426 mV (falling) | 0.035 mV (falling) | model against the whole circuit, core extracted | model, 26 Dec 2026 | met |
+| logic bench failures | 0 | 0 of 287 checks |  |  | logic and model in Icarus | logic, 26 Dec 2026 | met |
+| unknown outputs after reset in Icarus | 0 | 0 |  |  | logic in Icarus | logic, 26 Dec 2026 | met |
+| setup slack, slow and fast corners with 5 % derate | at least 0 ns | 2.629 ns (slow; 4.189 ns fast) |  |  | routed logic, sky130hd | flow, 26 Dec 2026 | met |
+| hold slack, slow and fast corners with 5 % derate | at least 0 ns | 0.105 ns (fast; 0.437 ns slow) |  |  | routed logic, sky130hd | flow, 26 Dec 2026 | met |
+| routing and DRC violations | 0 | 0 (0 DRC, 0 antenna nets) |  |  | routed logic, sky130hd | flow, 26 Dec 2026 | met |
 
 The offset over the input range is judged with 20 mismatch samples at each corner. The project's own rows below add 62 samples at fast_hot and the curves without mismatch at the extreme corners. The supply current is judged at typical only. The offset before trim is judged over 30 samples at typical, and the other corners' figures are the trim bench's untrimmed readings. The droop bench runs every corner at 125 C, holding one end of the input range while the input sits at the other. With the 1 ms ramp the reference is already within 5 % of its current when the supply reaches 90 %, so the start-up figure there is 0 us at every corner. The loop bench takes its operating point in hold, tracks into the 2 pF and then holds the switch's gate at the boost that the track built, so the track margins have the switch on and the hold capacitor in the loop.
 
@@ -77,43 +77,43 @@ The project adds rows of its own, from cases that the design reviews raised.
 
 | row | limit | typical | slow_cold | fast_hot | source | run | status |
 |---|---|---|---|---|---|---|---|
-| trim step | at most 0.55 mV | 0.5175 mV | 0.5149 mV | 0.5200 mV | whole circuit, core extracted | trim, 25 Dec 2026 | met |
-| trim range, codes 0 to 63 plus half a step | at least 16 mV | 16.56 mV | 16.48 mV | 16.64 mV | whole circuit, core extracted | trim, 25 Dec 2026 | met |
-| error 250 ns into the track after the input moved by 1.4 V in the middle of a hold, 1 MS/s | at most 1 mV | 0.031 mV (rising) | 0.072 mV (rising) | 0.025 mV (rising) | whole circuit, core extracted | track_start, 25 Dec 2026 | met |
-| largest voltage across the switch's 1.8 V devices around that track | at most 1.95 V | 1.81 V | 1.73 V | 1.91 V | whole circuit, core extracted | track_start, 25 Dec 2026 | met |
-| switch on-resistance in track, bottom, middle and top | at most 300 Ohm | 164 Ohm (top) | 150 Ohm (top) | 192 Ohm (top) | whole circuit, core extracted | loop, 25 Dec 2026 | met |
-| falling step with the input at the top from power-up, 10 samples | at most 1 mV | | 0.092 to 0.769 mV | | whole circuit, core extracted | settle, 25 Dec 2026 | met |
-| trim reference loop margin, worse of the corner's supply and 1.7 V | at least 55 deg | 64.2 deg | 68.2 deg | 62.6 deg | whole circuit, core extracted | reference, 25 Dec 2026 | met |
-| trimmed offset, search at -40 C read at 125 C or the reverse, 20 samples | at most 1 mV | 0.06 to 1.41 mV, 2 samples above 1 mV | not run; also above 1 mV at slow process | not run | whole circuit, core extracted | trim_drift, 25 Dec 2026 | missed, pending |
-| offset over the input range after the best-fit line, 62 samples | at most 2 mV p-p | | | 2.12 mV (sample 62), 1 of 62 above 2 mV | whole circuit, core extracted | offset_cm, 26 Dec 2026 | missed, pending |
-| largest voltage across the input core's devices during the steps | at most 1.95 V | 1.71 V | 1.68 V | 1.72 V | whole circuit, core extracted | settle, 25 Dec 2026 | met |
-| largest voltage across the sampling switch's 1.8 V devices | at most 1.95 V | 1.83 V | 1.79 V | 1.92 V | schematic (switch alone) | switch, 25 Dec 2026 | met |
-| largest voltage across the sampling switch's thick-oxide devices | at most 5.5 V | 1.98 V | 1.98 V | 1.95 V | schematic (switch alone) | switch, 25 Dec 2026 | met |
-| offset over the input range after the best-fit line, no mismatch | at most 2 mV p-p | | 0.034 mV | 0.166 mV | whole circuit, core extracted | offset_cm, 25 Dec 2026 | met |
-| error 250 ns after a step from a rail into the far end of the range through 1 kOhm | at most 1 mV | 0.144 mV (from VDD) | 0.763 mV (from VDD) | 0.361 mV (from 0 V) | whole circuit, core extracted | recovery, 25 Dec 2026 | met |
-| phase margin of the input-return regulators, bottom, middle and top | at least 55 deg | 67.3 deg (middle) | 71.0 deg (middle) | 62.8 deg (middle) | whole circuit, core extracted | returns, 25 Dec 2026 | met |
-| held value against the input after a 20 us track at VDD-0.1 V | at most 1 mV | 0.222 mV | 0.578 mV | 0.066 mV | whole circuit, core extracted | long_track, 25 Dec 2026 | met |
-| switch gate above vout after that track | at least 1.2 V | 1.49 V | 1.46 V | 1.46 V | whole circuit, core extracted | long_track, 25 Dec 2026 | met |
+| trim step | at most 0.55 mV | 0.5164 mV | 0.5124 mV | 0.5191 mV | whole circuit, core extracted | trim, 26 Dec 2026 | met |
+| trim range, codes 0 to 63 plus half a step | at least 16 mV | 16.52 mV | 16.40 mV | 16.61 mV | whole circuit, core extracted | trim, 26 Dec 2026 | met |
+| error 250 ns into the track after the input moved by 1.4 V in the middle of a hold, 1 MS/s | at most 1 mV | 0.030 mV (rising) | 0.069 mV (rising) | 0.023 mV (rising) | whole circuit, core extracted | track_start, 26 Dec 2026 | met |
+| largest voltage across the switch's 1.8 V devices around that track | at most 1.95 V | 1.81 V | 1.73 V | 1.91 V | whole circuit, core extracted | track_start, 26 Dec 2026 | met |
+| switch on-resistance in track, bottom, middle and top | at most 300 Ohm | 164 Ohm (top) | 150 Ohm (top) | 192 Ohm (top) | whole circuit, core extracted | loop, 26 Dec 2026 | met |
+| falling step with the input at the top from power-up, 10 samples | at most 1 mV |  | 0.002 to 0.804 mV |  | whole circuit, core extracted | settle, 26 Dec 2026 | met |
+| trim reference loop margin, worse of the corner's supply and 1.7 V | at least 55 deg | 64.2 deg | 68.2 deg | 62.6 deg | whole circuit, core extracted | reference, 26 Dec 2026 | met |
+| trimmed offset, search at -40 C read at 125 C or the reverse, 20 samples | at most 1 mV | 0.005 to 1.32 mV, 1 sample above 1 mV | not run; also above 1 mV at slow process | not run | whole circuit, core extracted | trim_drift, 26 Dec 2026 | missed, pending |
+| offset over the input range after the best-fit line, 62 samples | at most 2 mV p-p |  |  | 0.13 to 1.57 mV | whole circuit, core extracted | offset_cm, 26 Dec 2026 | met |
+| largest voltage across the input core's devices during the steps | at most 1.95 V | 1.71 V | 1.68 V | 1.72 V | whole circuit, core extracted | settle, 26 Dec 2026 | met |
+| largest voltage across the sampling switch's 1.8 V devices | at most 1.95 V | 1.83 V | 1.79 V | 1.92 V | schematic (switch alone) | switch, 26 Dec 2026 | met |
+| largest voltage across the sampling switch's thick-oxide devices | at most 5.5 V | 1.98 V | 1.98 V | 1.95 V | schematic (switch alone) | switch, 26 Dec 2026 | met |
+| offset over the input range after the best-fit line, no mismatch | at most 2 mV p-p |  | 0.027 mV | 0.176 mV | whole circuit, core extracted | offset_cm, 26 Dec 2026 | met |
+| error 250 ns after a step from a rail into the far end of the range through 1 kOhm | at most 1 mV | 0.105 mV (from VDD) | 0.608 mV (from VDD) | 0.272 mV (from 0 V) | whole circuit, core extracted | recovery, 26 Dec 2026 | met |
+| phase margin of the input-return regulators, bottom, middle and top | at least 55 deg | 67.2 deg (middle) | 70.9 deg (middle) | 62.7 deg (middle) | whole circuit, core extracted | returns, 26 Dec 2026 | met |
+| held value against the input after a 20 us track at VDD-0.1 V | at most 1 mV | 0.216 mV | 0.567 mV | 0.063 mV | whole circuit, core extracted | long_track, 26 Dec 2026 | met |
+| switch gate above vout after that track | at least 1.2 V | 1.49 V | 1.46 V | 1.47 V | whole circuit, core extracted | long_track, 26 Dec 2026 | met |
 
-The trim drift is the untrimmed offset's own change with temperature. The trim_drift bench runs at typical process alone, and at slow process the drift also exceeds 1 mV, so the code must be searched again after the temperature has moved (see Trim sequence). On an earlier draw of the same 20 samples the offset_terms bench, run alone at -40 C and 125 C, gave an untrimmed change of 0.46 mV on average with a spread of 0.42 mV, which the trimmed drift followed with a correlation of 0.98, and the DAC added at most 0.2 mV at the trimmed code. Without mismatch the trim_drift bench, run alone at typical, reads 0.147 mV, and the step itself stays within 0.5149 to 0.5200 mV over the corners.
+The trim drift is the untrimmed offset's own change with temperature. The trim_drift bench runs at typical process alone, and at slow process the drift also exceeds 1 mV, so the code must be searched again after the temperature has moved (see Trim sequence). On an earlier draw of the same 20 samples the offset_terms bench, run alone at -40 C and 125 C, gave an untrimmed change of 0.46 mV on average with a spread of 0.42 mV, which the trimmed drift followed with a correlation of 0.98, and the DAC added at most 0.2 mV at the trimmed code. Without mismatch the trim_drift bench, run alone at typical before the returns change, read 0.147 mV, and the step itself stays within 0.5124 to 0.5191 mV over the corners.
 
-Every loop, the pedestal and the track start were also run at five crossings of the specified ranges (ss at 125 C and 1.7 V, ff at -40 C and 1.7 V, ff at 125 C and 1.7 V, ss at -40 C and 1.7 V with the passives low, ff at 125 C and 1.9 V with the passives high), without mismatch, by `make crossings` on commit a8307d8. The worst figures there are 59.1 deg for the follower in track (ss, -40 C, passives low), 57.7 deg for the adapter, 63.1 deg for the return regulators, 62.8 deg for the trim reference, 0.82 mV of pedestal variation, 269 Ohm of switch resistance in track and 1.91 V across a 1.8 V device of the switch.
+Every loop, the pedestal and the track start were also run at five crossings of the specified ranges (ss at 125 C and 1.7 V, ff at -40 C and 1.7 V, ff at 125 C and 1.7 V, ss at -40 C and 1.7 V with the passives low, ff at 125 C and 1.9 V with the passives high), without mismatch, by `make crossings` on commit a8307d8. The worst figures there were 59.1 deg for the follower in track (ss, -40 C, passives low), 57.7 deg for the adapter, 63.1 deg for the return regulators, 62.8 deg for the trim reference, 0.82 mV of pedestal variation, 269 Ohm of switch resistance in track and 1.91 V across a 1.8 V device of the switch. After the returns change the loop and returns benches were run at the crossings again (``signoff sim benches/crossings.toml``, 26 December 2026) and read 59.4 deg for the follower in track (same crossing), 63.0 deg for the return regulators (ff, 125 C, 1.7 V) and 269 Ohm; the other benches were not run there again.
 
 ## Settling
 
-![Settle bench at slow_cold, edge -1, from the CI sign-off run of 25 December 2026, commit a8307d8](settle_step.png)
+![Settle bench at slow_cold, edge -1, from the CI sign-off run of 26 December 2026, commit 6110c0e](settle_step.png)
 
-The worst settling case is the falling step at slow_cold, which reads 0.433 mV at the 250 ns mark (settle bench). The tail after the slew is the adapter's recovery from the step, which the two-pole model does not carry, and the model bench's comparison at this corner reads 0.433 mV against the transistors for the same reason.
+The worst settling case is the falling step at slow_cold, which reads 0.426 mV at the 250 ns mark (settle bench). The tail after the slew is the adapter's recovery from the step, which the two-pole model does not carry, and the model bench's comparison at this corner reads 0.426 mV against the transistors for the same reason.
 
 ## Trim range and step
 
-The trim bench runs the search with the logic's timing at a 2 MHz clock, then reads the offset at every code to build the step and the span. Without mismatch (sign-off run of 25 December 2026, commit a8307d8):
+The trim bench runs the search with the logic's timing at a 2 MHz clock, then reads the offset at every code to build the step and the span. Without mismatch (sign-off run of 26 December 2026, commit 6110c0e):
 
 | corner | supply | step | span | offset at codes 0 and 63 | largest step between adjacent codes over the samples |
 |---|---|---|---|---|---|
-| typical | 1.8 V | 0.5175 mV | 16.56 mV | -15.56 to 17.04 mV | 0.743 mV (1.41 steps, 30 samples) |
-| slow_cold | 1.7 V | 0.5149 mV | 16.48 mV | -15.22 to 17.21 mV | 0.799 mV (1.52 steps, 20 samples) |
-| fast_hot | 1.9 V | 0.5200 mV | 16.64 mV | -15.75 to 17.01 mV | 0.719 mV (1.35 steps, 20 samples) |
+| typical | 1.8 V | 0.5164 mV | 16.52 mV | -15.50 to 17.03 mV | 0.678 mV (1.31 steps, 30 samples) |
+| slow_cold | 1.7 V | 0.5124 mV | 16.40 mV | -15.08 to 17.20 mV | 0.632 mV (1.23 steps, 20 samples) |
+| fast_hot | 1.9 V | 0.5191 mV | 16.61 mV | -15.76 to 16.95 mV | 0.609 mV (1.17 steps, 20 samples) |
 
 The span is the offset range that the 64 codes correct to within half a step. Every one of the 20 samples at each corner trims to within 1 mV (offset after trim, above), and in the whole-circuit run the search finds codes 30, 29 and 30 at typical, slow_cold and fast_hot (system bench).
 
@@ -123,25 +123,25 @@ The input range is 0.1 V to VDD-0.1 V at every supply. Each corner of the sign-o
 
 | supply | corner | input range | offset over the range, after the line | recovery, to the top and to the bottom | loop, adapter and return margins at the bottom | at the top |
 |---|---|---|---|---|---|---|
-| 1.7 V | slow_cold | 0.1 to 1.6 V | 0.20 to 1.47 mV p-p (20 samples) | 0.471 and 0.763 mV | 71.9, 76.1 and 76.4 deg | 70.9, 76.0 and 71.3 deg |
-| 1.8 V | typical | 0.1 to 1.7 V | 0.18 to 0.95 mV p-p (20 samples) | 0.042 and 0.144 mV | 71.8, 72.1 and 79.0 deg | 71.6, 74.2 and 67.8 deg |
-| 1.9 V | fast_hot | 0.1 to 1.8 V | 0.32 to 1.38 mV p-p (20 samples), 2.12 mV worst of 62 | 0.361 and 0.121 mV | 71.8, 70.5 and 80.6 deg | 70.6, 83.4 and 63.6 deg |
+| 1.7 V | slow_cold | 0.1 to 1.6 V | 0.15 to 0.87 mV p-p (20 samples) | 0.522 and 0.608 mV | 71.7, 76.2 and 75.1 deg | 69.9, 76.1 and 71.3 deg |
+| 1.8 V | typical | 0.1 to 1.7 V | 0.10 to 0.80 mV p-p (20 samples) | 0.052 and 0.105 mV | 71.6, 72.2 and 77.5 deg | 70.6, 74.2 and 67.8 deg |
+| 1.9 V | fast_hot | 0.1 to 1.8 V | 0.15 to 1.57 mV p-p (20 samples), 1.57 mV worst of 62 | 0.272 and 0.218 mV | 71.4, 70.6 and 78.3 deg | 69.6, 83.5 and 63.6 deg |
 
 The offset_cm bench reads the follower error at 86 levels over the range, at most 20 mV apart, and the pedestal bench at 9, so both reach the ends at each supply. The recovery bench steps from 0 V to VDD-0.1 V and from VDD to 0.1 V. The loop, adapter and returns benches measure each loop at the bottom, middle and top of the range. The long_track and supply benches hold the input at VDD-0.1 V.
 
-![offset_cm bench, typical samples with mismatch, extreme corners without, from the CI sign-off run of 25 December 2026, commit a8307d8](offset_over_range.png)
+![offset_cm bench, mismatch samples at the three corners, extreme corners without, from the CI sign-off run of 26 December 2026, commit 6110c0e](offset_over_range.png)
 
-The samples depart furthest from their lines at the top of the range, most at fast_hot. There the PMOS returns run in triode with the largest level-shift current, so the mismatch of their regulator and of their units against the replica moves the input current, which the 1 kOhm source turns into error (Design failures, Input current at the top of the range under mismatch).
+The samples depart furthest from their lines at the top of the range, most at fast_hot. There the PMOS returns run in triode with the largest level-shift current, so the mismatch of their regulator and of their units against the replica moves the input current, which the 1 kOhm source turns into error. Each return therefore carries a 1.25 uA share less, and the mux gates in that current's path are wide (Design failures, Input current at the top of the range under mismatch).
 
-![pedestal bench at the three corners, from the CI sign-off run of 25 December 2026, commit a8307d8](pedestal_over_range.png)
+![pedestal bench at the three corners, from the CI sign-off run of 26 December 2026, commit 6110c0e](pedestal_over_range.png)
 
-The pedestal itself lies between -1.96 and -3.92 mV over the range and the corners (pedestal bench). Its mean is an offset that the ADC sees, and only its variation over the range is held to 1 mV.
+The pedestal itself lies between -2.04 and -4.01 mV over the range and the corners (pedestal bench). Its mean is an offset that the ADC sees, and only its variation over the range is held to 1 mV.
 
 ## Noise
 
 ngspice has no periodic noise analysis, and its devices are silent in transient, so the noise of this clocked circuit is an estimate from .noise. The noise bench runs .noise on the tracking follower at mid-range and integrates the noise at vout from 1 kHz to 1 GHz, including the 1 kOhm source. It reads 0.59 mV rms at typical, 0.51 mV at slow_cold and 0.68 mV at fast_hot, of which the gain stage is 50 to 62 % of the power and the input core 26 to 41 %. The hold capacitor adds kT/C of 0.04 to 0.05 mV. These are runs of the noise bench alone at the three corners, outside CI, on commit a8307d8.
 
-The model bench makes its own .noise run at each corner, at vout in track at mid-range from 1 kHz to 1 GHz, and adds kT/C. The held noise that the model draws at every opening of the switch is 0.591 mV rms at typical, 0.508 mV at slow_cold and 0.677 mV at fast_hot. With it the SNDR reads 58.66, 59.87 and 57.44 dB, and without it 79.22, 74.69 and 75.37 dB, so noise sets the SNDR and distortion from the offset curve, the pedestal and slewing lies about 20 dB below it.
+The model bench makes its own .noise run at each corner, at vout in track at mid-range from 1 kHz to 1 GHz, and adds kT/C. The held noise that the model draws at every opening of the switch is 0.580 mV rms at typical, 0.498 mV at slow_cold and 0.672 mV at fast_hot. With it the SNDR reads 58.83, 60.07 and 57.50 dB, and without it 79.82, 75.79 and 75.14 dB, so noise sets the SNDR and distortion from the offset curve, the pedestal and slewing lies about 20 dB below it.
 
 ## Model
 
@@ -149,14 +149,14 @@ The model bench makes its own .noise run at each corner, at vout in track at mid
 
 | parameter | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| natural frequency f0 and Q | 16.98 MHz, 0.663 | 15.54 MHz, 0.640 | 17.57 MHz, 0.733 |
-| slew rate, rise and fall | 28.8 and 31.1 V/us | 19.4 and 19.6 V/us | 41.6 and 45.9 V/us |
-| trim step | 0.5178 mV | 0.5152 mV | 0.5203 mV |
-| held noise, rms | 0.591 mV | 0.508 mV | 0.677 mV |
+| natural frequency f0 and Q | 16.81 MHz, 0.670 | 15.62 MHz, 0.637 | 17.39 MHz, 0.740 |
+| slew rate, rise and fall | 28.7 and 30.2 V/us | 19.4 and 18.9 V/us | 40.8 and 45.0 V/us |
+| trim step | 0.5167 mV | 0.5127 mV | 0.5194 mV |
+| held noise, rms | 0.580 mV | 0.498 mV | 0.672 mV |
 
-The model's settled error 250 ns after the 1.4 V step is below 1 uV at every corner, so the model_match row reads the transistors' own error. At slow_cold that is a large-signal tail of the adapter (0.31 mV rising, 0.43 mV falling), which a two-pole model does not carry, and it stands at 0.433 mV against the 0.5 mV limit.
+The model's settled error 250 ns after the 1.4 V step is below 1 uV at every corner, so the model_match row reads the transistors' own error. At slow_cold that is a large-signal tail of the adapter (0.31 mV rising, 0.43 mV falling), which a two-pole model does not carry, and it stands at 0.426 mV against the 0.5 mV limit.
 
-![Model bench at typical, from the CI sign-off run of 25 December 2026, commit a8307d8](model_spectrum.png)
+![Model bench at typical, from the CI sign-off run of 26 December 2026, commit 6110c0e](model_spectrum.png)
 
 The spectrum is the model's record at typical, 1024 samples of a 1.4 V p-p tone in bin 501 at 1 MS/s (489.3 kHz), with no window. 0 dBFS is a sine over the whole input range at 1.8 V. The legend gives the SNDR of the records with and without noise.
 
@@ -174,15 +174,15 @@ The 12 searches that miss half a step all land low, between -0.26 and -0.36 mV. 
 
 ## Supply current
 
-The buffer draws 395.6 uA at typical (supply bench), averaged over four 1 MS/s track-and-hold cycles. The bench starts from the operating point, where the trim DAC's unit line has its final current, and reads the average only once the unit line, the boost and vhold repeat from cycle to cycle. It holds the input at VDD-0.1 V, where the adapter carries the most current, and feeds the control lines from their own supply so that vdd carries the buffer alone. A sweep of the input was not run. The margin to the 400 uA limit is 1.1 %.
+The buffer draws 386.4 uA at typical (supply bench), averaged over four 1 MS/s track-and-hold cycles. The bench starts from the operating point, where the trim DAC's unit line has its final current, and reads the average only once the unit line, the boost and vhold repeat from cycle to cycle. It holds the input at VDD-0.1 V, where the adapter carries the most current, and feeds the control lines from their own supply so that vdd carries the buffer alone. A sweep of the input was not run. The margin to the 400 uA limit is 3.4 %.
 
 ## Long tracks
 
-The switch holds its boost for a 20 us track at VDD-0.1 V, both in the first track after power-up and after a step from 0.1 V (long_track bench). At the end of that track the gate stands at least 1.46 V above vout (slow_cold) and vhold is within 0.578 mV of the input. Longer tracks were not simulated. The logic keeps the switch open through reset and the search, so every track follows a hold, and the bootstrap capacitor is always charged when a track begins.
+The switch holds its boost for a 20 us track at VDD-0.1 V, both in the first track after power-up and after a step from 0.1 V (long_track bench). At the end of that track the gate stands at least 1.46 V above vout (slow_cold) and vhold is within 0.567 mV of the input. Longer tracks were not simulated. The logic keeps the switch open through reset and the search, so every track follows a hold, and the bootstrap capacitor is always charged when a track begins.
 
 ## Start-up and trim time
 
-The reference current is within 5 % of its final value 0.49 us at most after the supply reaches 90 % (startup bench, slow_cold, 1 us ramp). The trim DAC's own reference is slower, 60 to 90 us from a supply ramp, and the 192-cycle hold-off covers it once the supply is in range. It does not cover a supply that is still ramping (see Trim sequence). With the trim clock at 2 MHz the whole circuit raises ready 244.25 us after the supply ramp at typical and fast_hot, and 244.75 us at slow_cold, with codes 30, 29 and 30 (system bench). A repeated search skips the hold-off and takes 292 cycles (146 us at 2 MHz). At 0.25 MHz every time is 8 times longer.
+The reference current is within 5 % of its final value 0.49 us at most after the supply reaches 90 % (startup bench, slow_cold, 1 us ramp). The trim DAC's own reference is slower, 60 to 90 us from a supply ramp, and the 192-cycle hold-off covers it once the supply is in range. It does not cover a supply that is still ramping (see Trim sequence). With the trim clock at 2 MHz the whole circuit raises ready 244.25 us after the supply ramp at typical, with code 30 (system bench alone), and the trim bench finds codes 30, 29 and 30 at typical, slow_cold and fast_hot. A repeated search skips the hold-off and takes 292 cycles (146 us at 2 MHz). At 0.25 MHz every time is 8 times longer.
 
 ## Layout
 

@@ -165,7 +165,7 @@ The first whole circuit was reviewed as a netlist and as waveforms at the three 
      - breaks settling and function at slow_cold
      - A small copy of the output device watches o1 and feeds the fold cascode while the output device is nearly off, so o1 and the summing nodes stay up.
      - settle bench at slow_cold, both edges, with the lowest summing-node and o1 voltages
-     - at slow_cold 0.310 mV rising and 0.426 mV falling at 250 ns; o1 stays at or above 0.56 V and the summing nodes at or above 0.15 V (0.20 V on the rising step); overshoot 1.1 mV; function 0.136 mV at typical (system bench alone), slow_cold and fast_hot not read in the CI run (time-out)
+     - at slow_cold 0.310 mV rising and 0.426 mV falling at 250 ns; o1 stays at or above 0.56 V and the summing nodes at or above 0.15 V (0.20 V on the rising step); overshoot 1.1 mV; function 0.136 / 0.606 / 0.355 mV at typical / slow_cold / fast_hot (CI run of commit 71ff8df)
    * - F5
      - Loop gain of 46 and 48 dB at the ends of the range at fast_hot, so offset_cm read 4.0 to 4.7 mV there.
      - breaks offset_cm at fast_hot

@@ -27,7 +27,7 @@ The circuits are SPICE subcircuits in `spice/`, one block a file, and `spice/but
 
 ## Results
 
-Every figure below comes from CI's `signoff run signoff/buttrack.toml` on a clean clone of main at commit 6110c0e (26 December 2026), unless the row names another run. That run met every row but trim_drift, which is on the pending list, and the two whole-circuit rows, whose system bench had not finished within its 20-minute time-out under CI's full load at any corner, so the run read SIGNOFF FAIL. The system bench now has 45 minutes (commit 71ff8df, the same circuit), and the whole-circuit figures at typical are from that bench run alone on this circuit. The source column says what was simulated. In the whole circuit the input core is extracted from its drawn layout (`layout/input_core.tcl`, 1393 fF of wiring) and the other blocks are schematics with estimated wire loads. The startup and switch benches simulate the reference and the sampling switch alone, as schematics. Corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, -40 C, res and cap high) and fast_hot (ff, 1.9 V, 125 C, res and cap low). Mismatch rows draw 20 samples a corner (30 at typical for the stretch row, 10 at slow_cold for settling_mismatch, 62 at fast_hot for offset_cm_fast_hot). Rows that are not met, and parts that are not built, stand in `signoff/pending` with their reasons. `doc/crossings.rst` gives every loop, the pedestal and the track start at the five crossings of the specified ranges.
+Every figure below comes from CI's `signoff run signoff/buttrack.toml` on a clean clone of main at commit 6110c0e (26 December 2026), unless the row names another run. That run met every row but trim_drift, which is on the pending list, and the two whole-circuit rows, whose system bench had not finished within its 20-minute time-out under CI's full load at any corner. The system bench now has 45 minutes, and in CI's run of commit 71ff8df (the same circuit) it met both rows at every corner; the whole-circuit figures are from that run. The source column says what was simulated. In the whole circuit the input core is extracted from its drawn layout (`layout/input_core.tcl`, 1393 fF of wiring) and the other blocks are schematics with estimated wire loads. The startup and switch benches simulate the reference and the sampling switch alone, as schematics. Corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, -40 C, res and cap high) and fast_hot (ff, 1.9 V, 125 C, res and cap low). Mismatch rows draw 20 samples a corner (30 at typical for the stretch row, 10 at slow_cold for settling_mismatch, 62 at fast_hot for offset_cm_fast_hot). Rows that are not met, and parts that are not built, stand in `signoff/pending` with their reasons. `doc/crossings.rst` gives every loop, the pedestal and the track start at the five crossings of the specified ranges.
 
 | row | limit | typical | worst over the corners | run | source | status |
 |---|---|---|---|---|---|---|
@@ -41,8 +41,8 @@ Every figure below comes from CI's `signoff run signoff/buttrack.toml` on a clea
 | SNDR, 1.4 V tone near 490 kHz | at least 52 dB | 58.83 dB | 57.50 dB (fast_hot; 60.07 dB at slow_cold) | model | model, parameters from the corner's block runs, core extracted | met |
 | offset before trim (stretch) | sigma at most 3 mV | 4.91 mV sigma, 30 samples | 4.98 mV sigma at slow_cold (trim bench's untrimmed readings) | trim | whole circuit, core extracted | missed, stretch |
 | adapter loop margin, three levels | at least 55 deg | 62.4 deg | 62.4 deg (typical, mid-range) | adapter | whole circuit, core extracted | met |
-| whole circuit at typical | at most 1 mV | 0.136 mV (system bench alone) | typical only | system | whole circuit, core extracted | time-out in the CI run |
-| whole circuit at every corner | at most 1 mV | 0.136 mV (system bench alone) | not read yet | system | whole circuit, core extracted | time-out in the CI run |
+| whole circuit at typical | at most 1 mV | 0.136 mV | typical only | system | whole circuit, core extracted | met |
+| whole circuit at every corner | at most 1 mV | 0.136 mV | 0.606 mV (slow_cold) | system | whole circuit, core extracted | met |
 | reference start-up, 1 us and 1 ms ramps | at most 20 us | 0.26 us | 0.49 us (slow_cold) | startup | schematic (reference alone) | met |
 | model against transistors, settled error 250 ns after the 1.4 V step | at most 0.5 mV | 0.064 mV | 0.426 mV (slow_cold, falling) | model | model against the whole circuit, core extracted | met |
 | logic bench failures | 0 | 0 of 287 checks | typical only | logic | logic and model in Icarus | met |

@@ -43,7 +43,7 @@ start is captured on its own rising edge, so a pulse of any width is served, eve
 
 ## Results
 
-Every figure below comes from CI's sign-off run of 26 December 2026 on a clean clone of main at commit 6110c0e, unless the row says otherwise, and so do the curves. That run met every row but trim_drift, which is on the pending list, and the two whole-circuit rows, whose system bench had not finished within its 20-minute time-out under CI's full load, so it read SIGNOFF FAIL. The system bench now has 45 minutes on the same circuit, and the whole-circuit figures are from that bench run alone at typical. The corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.9 V, 125 C, resistors and capacitors low). For rows with several cases (edges, levels, ramps) each corner's column gives its worst case. Mismatch rows give the spread over their samples. The source column says what was simulated. In the whole circuit the input core is extracted from its drawn layout (1393 fF of wiring) and the other blocks are schematics with estimated wire loads. The startup and switch benches simulate the reference and the sampling switch alone, as schematics. A row that is not met, or a part that is not built yet, stands on the project's pending list with its reason.
+Every figure below comes from CI's sign-off run of 26 December 2026 on a clean clone of main at commit 6110c0e, unless the row says otherwise, and so do the curves. That run met every row but trim_drift, which is on the pending list, and the two whole-circuit rows, whose system bench had not finished within its 20-minute time-out under CI's full load. The system bench now has 45 minutes, and in CI's run of commit 71ff8df (the same circuit) it met both rows at every corner; the whole-circuit figures are from that run. The corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.9 V, 125 C, resistors and capacitors low). For rows with several cases (edges, levels, ramps) each corner's column gives its worst case. Mismatch rows give the spread over their samples. The source column says what was simulated. In the whole circuit the input core is extracted from its drawn layout (1393 fF of wiring) and the other blocks are schematics with estimated wire loads. The startup and switch benches simulate the reference and the sampling switch alone, as schematics. A row that is not met, or a part that is not built yet, stands on the project's pending list with its reason.
 
 ### Rows of the specification
 
@@ -59,8 +59,8 @@ Every figure below comes from CI's sign-off run of 26 December 2026 on a clean c
 | SNDR, 1.4 V p-p tone near 490 kHz at 1 MS/s | at least 52 dB | 58.83 dB | 60.07 dB | 57.50 dB | model, parameters from the corner's block runs (core extracted) | model, 26 Dec 2026 | met |
 | offset before trim (stretch) | sigma at most 3 mV | 4.91 mV sigma (30 samples) | 4.98 mV sigma (20 samples, not judged) | 4.91 mV sigma (20 samples, not judged) | whole circuit, core extracted | trim, 26 Dec 2026 | missed (stretch) |
 | adapter loop margin, bottom, middle and top | at least 55 deg | 62.4 deg (middle) | 62.8 deg (middle) | 63.8 deg (middle) | whole circuit, core extracted | adapter, 26 Dec 2026 | met |
-| whole circuit at typical | at most 1 mV | 0.136 mV (system bench alone) |  |  | whole circuit, core extracted | system, 26 Dec 2026 | time-out in the CI run |
-| whole circuit at every corner | at most 1 mV | 0.136 mV (system bench alone) | not read yet | not read yet | whole circuit, core extracted | system, 26 Dec 2026 | time-out in the CI run |
+| whole circuit at typical | at most 1 mV | 0.136 mV |  |  | whole circuit, core extracted | system, 26 Dec 2026 | met |
+| whole circuit at every corner | at most 1 mV | 0.136 mV | 0.606 mV | 0.355 mV | whole circuit, core extracted | system, 26 Dec 2026 | met |
 | reference start-up, 1 us and 1 ms supply ramps | at most 20 us | 0.26 us (1 us ramp) | 0.49 us (1 us ramp) | 0.22 us (1 us ramp) | schematic (reference alone) | startup, 26 Dec 2026 | met |
 | model against transistors, settled error at 250 ns | at most 0.5 mV | 0.064 mV (falling) | 0.426 mV (falling) | 0.035 mV (falling) | model against the whole circuit, core extracted | model, 26 Dec 2026 | met |
 | logic bench failures | 0 | 0 of 287 checks |  |  | logic and model in Icarus | logic, 26 Dec 2026 | met |
